@@ -1,0 +1,72 @@
+nukar dc: operating point and headroom at 0 and 100 nA
+* ============================================================================
+* dc.sp  --  replica levels, copy offset and headroom per node
+* ============================================================================
+* Headroom figures are margins in mV: a device's V_DS above its saturation
+* voltage, a gate capacitor's overdrive above 400 mV, and the room left at
+* the amplifier outputs at the peak of 20 fC with 100 nA of leakage.
+
+.include benches/nukar_testbench.spice
+.include cells/nukar_front.spice
+.include cells/nukar_shaper.spice
+.include cells/nukar_channel.spice
+.param qsig = 20f
+
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* No leakage
+* ----------------------------------------------------------------------------
+op
+let vg_v       = v(xchannel.xfront.vg)
+let mf_isat_na = @m.xchannel.xfront.xfb.xms.msky130_fd_pr__nfet_01v8[id]*1e9
+let vg_sink_mv = (vg_v - @m.xchannel.xfront.xfb.xms.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let out_top_mv = (v(vdd) - v(xchannel.out) - @m.xchannel.xfront.xcsa.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let fold_mv    = (v(xchannel.xfront.xcsa.fold) - v(xchannel.xfront.xcsa.sn) - @m.xchannel.xfront.xcsa.xmn.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+print vg_v mf_isat_na vg_sink_mv out_top_mv fold_mv
+
+* gate capacitor overdrive, lowest of C1, C2, C5 and the stage-2 reference
+let vov_c1v = v(xchannel.xshaper.v1) - @m.xchannel.xshaper.xfb1.xc1v.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_c1s = v(xchannel.sum) - @m.xchannel.xshaper.xfb1.xc1s.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_c2  = v(xchannel.xshaper.pa) - @m.xchannel.xshaper.xpole.xc.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_c5o = v(shout) - @m.xchannel.xshaper.xst2.xc5o.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_c5i = v(xchannel.xshaper.inn) - @m.xchannel.xshaper.xst2.xc5i.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_cr  = v(xchannel.xshaper.vr2) - @m.xchannel.xshaper.xst2.xcr.msky130_fd_pr__nfet_01v8_lvt[vth]
+compose overdrive values $&vov_c1v $&vov_c1s $&vov_c2 $&vov_c5o $&vov_c5i $&vov_cr
+let cap_vov_mv = (vecmin(overdrive) - 0.4)*1e3
+print cap_vov_mv
+
+* output stage saturation voltages, kept for the 20 fC peak below
+let sat_top = @m.xchannel.xshaper.xota1.xm5.msky130_fd_pr__pfet_01v8[vdsat] + @m.xchannel.xshaper.xota1.xm7.msky130_fd_pr__pfet_01v8[vdsat]
+set sat_top = $&sat_top
+let offset_zero = abs(v(xchannel.sum) - v(in))
+set offset_zero = $&offset_zero
+
+* ----------------------------------------------------------------------------
+* 100 nA
+* ----------------------------------------------------------------------------
+alterparam ileak = 100n
+reset
+op
+let mf_vsd_mv = (v(in) - v(xchannel.out))*1e3
+let offset_leak = abs(v(xchannel.sum) - v(in))
+let sum_offset_mv = $offset_zero*1e3
+if offset_leak > $offset_zero
+  let sum_offset_mv = offset_leak*1e3
+end
+let out_bottom_mv = (v(xchannel.out) - 20e-15/206e-15 - v(xchannel.xfront.xcsa.fold) - @m.xchannel.xfront.xcsa.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+print mf_vsd_mv sum_offset_mv out_bottom_mv
+
+* room at the amplifier outputs at the 20 fC peak
+save v(xchannel.xshaper.v1) v(shout) v(vdd)
+tran 0.1n 1.4u 0 0.5n
+meas tran v1_peak    max v(xchannel.xshaper.v1) from=1u to=1.4u
+meas tran shout_low  min v(shout) from=1u to=1.4u
+let v1_room_mv    = (v(vdd)[0] - v1_peak - $sat_top)*1e3
+let shout_room_mv = shout_low*1e3
+print v1_room_mv shout_room_mv
+.endc
+.end

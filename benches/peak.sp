@@ -1,0 +1,22 @@
+nukar peak: peaking time for 4 fC at trim code 8
+* ============================================================================
+* peak.sp  --  output peak less the input charge's centroid
+* ============================================================================
+
+.include benches/nukar_testbench.spice
+.include cells/nukar_front.spice
+.include cells/nukar_shaper.spice
+.include cells/nukar_channel.spice
+
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+
+.control
+set num_threads=1
+save v(shout)
+tran 0.05n 1.3u 0 0.1n
+
+meas tran tmax_s  min_at v(shout) from=1u to=1.3u
+let tpeak_ns = (tmax_s - 1.00275u)*1e9
+print tpeak_ns
+.endc
+.end

@@ -1,0 +1,34 @@
+nukar powerup: supply ramped from 0 V, 4 fC 100 us later
+* ============================================================================
+* powerup.sp  --  start-up of C1's common node and the input low-pass
+* ============================================================================
+* Every node starts at 0 V (uic), so no operating point hides a slow node.
+
+.include benches/nukar_testbench.spice
+.include cells/nukar_front.spice
+.include cells/nukar_shaper.spice
+.include cells/nukar_channel.spice
+
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+.param ramp_start = 0
+.param tsig = 100u
+
+* timestep grid over the pulse
+* The 5 ns step limit that keeps the 100 us run short would blur the peak, so
+* an unloaded clock adds a breakpoint every 0.25 ns from 100 us on.
+vgrid  grid  0  pulse(0 1 100u 0.1n 0.1n 0.15n 0.5n)
+rgrid  grid  0  1meg
+
+.control
+set num_threads=1
+save v(shout)
+tran 1n 100.4u 0 5n uic
+
+meas tran base_v  avg    v(shout) from=99.8u to=100u
+meas tran peak_v  min    v(shout) from=100u to=100.3u
+meas tran tmax_s  min_at v(shout) from=100u to=100.3u
+let pulse_mv = (base_v - peak_v)*1e3
+let tpeak_ns = (tmax_s - 100.00275u)*1e9
+print pulse_mv tpeak_ns
+.endc
+.end

@@ -1,0 +1,51 @@
+nukar stab_stage2: second shaper stage phase margin with the 1 pF load
+* ============================================================================
+* stab_stage2.sp  --  OTA2 loop broken at its output
+* ============================================================================
+
+.include benches/nukar_testbench.spice
+.include benches/nukar_loop_probe.spice
+.include cells/nukar_front.spice
+.include cells/nukar_shaper.spice
+
+xbias   iref   vdd    0      vbn    vbnc   vbp    vref                nukar_bias
+xfront  in     out    sum    vref   vdd    0      vbn    vbnc   vbp   nukar_front
+
+* stage 1 and the RC pole feed stage 2
+xota1   in     sum    v1     vdd    0      vbn                        nukar_ota1
+xfb1    v1     sum    in     vrep   trim3  trim2  trim1  trim0
++       trimb3 trimb2 trimb1 trimb0 vdd    0                          nukar_shaper_feedback
+xpole   v1     pa     trim3  trim2  trim1  trim0
++       trimb3 trimb2 trimb1 trimb0 vdd    0                          nukar_shaper_pole
+xi3     trim3  trimb3 vdd    0      nukar_trim_inverter
+xi2     trim2  trimb2 vdd    0      nukar_trim_inverter
+xi1     trim1  trimb1 vdd    0      nukar_trim_inverter
+xi0     trim0  trimb0 vdd    0      nukar_trim_inverter
+cwv1    v1     0      10f
+cwpa    pa     0      4f
+
+* stage 2, probe between OTA2 and shout
+xst2    pa     inn    load   vr2    vrep   trim3  trim2  trim1  trim0
++       trimb3 trimb2 trimb1 trimb0 vdd    0                          nukar_shaper_output
+xota2   vr2    inn    drive  vdd    0      vbn                        nukar_ota2
+vshout  load   shout  0
+cwout   load   0      30f
+
+.control
+set num_threads=1
+ac dec 40 1k 10g
+let v_first = v(load)
+let i_first = i(vprobe)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+let d = 2*(ac1.i_first*v(load) - ac1.v_first*i(vprobe)) + ac1.v_first + i(vprobe)
+let loop = -1/(1 - 1/d)
+let loop_db = db(loop)
+let loop_deg = cph(loop)*180/pi
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg at=crossover_hz
+let pm_deg = 180 + phase_deg
+print pm_deg
+.endc
+.end

@@ -1,0 +1,11 @@
+* ============================================================================
+* nukar_channel.spice  --  the whole readout channel
+* ============================================================================
+
+.subckt nukar_channel in shout iref trim3 trim2 trim1 trim0 vdd vss
+
+xbias    iref  vdd   vss   vbn   vbnc   vbp    vref                      nukar_bias
+xfront   in    out   sum   vref  vdd    vss    vbn    vbnc   vbp         nukar_front
+xshaper  in    sum   shout trim3 trim2  trim1  trim0  vdd    vss  vbn    nukar_shaper
+
+.ends nukar_channel

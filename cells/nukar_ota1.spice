@@ -1,0 +1,34 @@
+*-----------------------------------------------------------------------
+* nukar_ota1.spice
+* folded-cascode OTA for the first shaper stage
+*-----------------------------------------------------------------------
+
+.subckt nukar_ota1 inp inn out vdd vss vbn
+* input pair
+xm1  fold_p inp    tail   vss sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9    $ weak inversion gm, 40 um2 for offset
+xm2  fold_n inn    tail   vss sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9    $ matches xm1
+xm3  tail   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=7.2  l=2   nf=4  ad=1.044  as=1.566  pd=8.36  ps=12.54   $ 18 uA tail, 3.6x reference
+
+* folding sources
+xm4  fold_p vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=88   l=1   nf=22 ad=12.76  as=13.92  pd=94.38 ps=102.96  $ 11 uA in weak inversion for swing
+xm5  fold_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=88   l=1   nf=22 ad=12.76  as=13.92  pd=94.38 ps=102.96  $ matches xm4
+
+* cascodes
+xm6  mirror vbpc   fold_p vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16   $ 3 uA, wide for headroom
+xm7  out    vbpc   fold_n vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16   $ matches xm6
+xm8  mirror vbnc   src_p  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 2 uA cascode
+xm9  out    vbnc   src_n  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches xm8
+
+* output mirror
+xm10 src_p  mirror vss    vss sky130_fd_pr__nfet_01v8 w=2    l=2   nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 3 uA sink, area for offset
+xm11 src_n  mirror vss    vss sky130_fd_pr__nfet_01v8 w=2    l=2   nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches xm10
+
+* bias
+xm12 vbp    vbn    vss    vss sky130_fd_pr__nfet_01v8 w=1.1  l=2   nf=1  ad=0.319  as=0.319  pd=2.78  ps=2.78    $ 2.5 uA, narrow-width effect allowed for
+xm13 vbpx   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=20   l=1   nf=5  ad=2.9    as=3.48   pd=21.45 ps=25.74   $ 2.5/11 of xm4
+xm18 vbp    vbpc   vbpx   vdd sky130_fd_pr__pfet_01v8 w=8    l=0.5 nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9    $ cascode so xm13 sees folding vsd
+xm14 vbpc   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 1 uA for vbpc
+xm15 vbpc   vbpc   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak diode sets folding vsd
+xm16 vbnc   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=5    l=1   nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58   $ 1 uA for vbnc
+xm17 vbnc   vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=8   nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak diode sets mirror vds
+.ends nukar_ota1

@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the second shaper stage's loop with the 1 pF load | at least 60 | 64.266 | deg | tt | 64.266 | 64.266 | met on the schematic |
