@@ -42,6 +42,8 @@ print cap_vov_mv
 * output stage saturation voltages, kept for the 20 fC peak below
 let sat_top = @m.xchannel.xshaper.xota1.xm5.msky130_fd_pr__pfet_01v8[vdsat] + @m.xchannel.xshaper.xota1.xm7.msky130_fd_pr__pfet_01v8[vdsat]
 set sat_top = $&sat_top
+let floor_out = v(xchannel.xshaper.xota2.d2) + @m.xchannel.xshaper.xota2.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set floor_out = $&floor_out
 let offset_zero = abs(v(xchannel.sum) - v(in))
 set offset_zero = $&offset_zero
 
@@ -66,7 +68,7 @@ tran 0.1n 1.4u 0 0.5n
 meas tran v1_peak    max v(xchannel.xshaper.v1) from=1u to=1.4u
 meas tran shout_low  min v(shout) from=1u to=1.4u
 let v1_room_mv    = (v(vdd)[0] - v1_peak - $sat_top)*1e3
-let shout_room_mv = shout_low*1e3
+let shout_room_mv = (shout_low - $floor_out)*1e3
 print v1_room_mv shout_room_mv
 .endc
 .end

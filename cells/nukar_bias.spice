@@ -16,8 +16,8 @@ xcvb  vss   vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  a
 xnp   vbp   iref  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
 xpd   vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 
-* cascode bias at 1 uA, a long diode for V_GS plus the fold headroom
-xpc   vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    nf=2  ad=3.48  as=3.48  pd=24.9  ps=24.9
+* cascode bias at 1.5 uA, a long diode for V_GS plus the fold headroom
+xpc   vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=4    nf=3  ad=4.64  as=4.64  pd=33.2  ps=33.2
 xnc   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * M1 replica, 2 of M1's fingers at M1's current density

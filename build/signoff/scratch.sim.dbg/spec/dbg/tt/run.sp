@@ -87,13 +87,13 @@ xt1s0  r1n1  sum   trim0  trimb0  vdd  vss  nukar_trim_switch
 xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.75  l=2.75  ad=0.797  as=0.797  pd=6.08  ps=6.08
 xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.75  l=2.75  ad=0.797  as=0.797  pd=6.08  ps=6.08
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=3         ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
 xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=102.74
 xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2         ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=8.6       ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=2.87      ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.78  l=13.7      ad=0.226  as=0.226  pd=2.14  ps=2.14
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6         ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 .ends nukar_shaper_feedback

@@ -76,62 +76,62 @@ cwpa    pa     vss  4f
 cwout   shout  vss  30f
 .ends nukar_shaper
 .subckt nukar_shaper_feedback v1 sum in vrep trim3 trim2 trim1 trim0  trimb3 trimb2 trimb1 trimb0 vdd vss
-xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=72.31
-xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=189.54
-xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=28.34
-xr1s2  r1n3  r1n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=13.69
-xr1s1  r1n2  r1n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=6.36
-xr1s0  r1n1  sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.70
+xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=102.74
+xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=175.36
+xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=30.15
+xr1s2  r1n3  r1n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=14.59
+xr1s1  r1n2  r1n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=6.81
+xr1s0  r1n1  sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.92
 xt1s3  r1n4  r1n3  trim3  trimb3  vdd  vss  nukar_trim_switch
 xt1s2  r1n3  r1n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt1s1  r1n2  r1n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt1s0  r1n1  sum   trim0  trimb0  vdd  vss  nukar_trim_switch
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.90  l=2.90  ad=0.841  as=0.841  pd=6.38  ps=6.38
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.90  l=2.90  ad=0.841  as=0.841  pd=6.38  ps=6.38
+xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.75  l=2.75  ad=0.797  as=0.797  pd=6.08  ps=6.08
+xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.75  l=2.75  ad=0.797  as=0.797  pd=6.08  ps=6.08
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=3         ad=0.29   as=0.29   pd=2.58  ps=2.58
-xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=72.31
-xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=2   nf=2  ad=4.35   as=4.35   pd=30.9  ps=30.9
-xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=2   nf=2  ad=4.35   as=4.35   pd=30.9  ps=30.9
-xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=2         ad=1.45   as=1.45   pd=10.6  ps=10.6
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=8.6       ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=2.87      ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
+xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=102.74
+xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
+xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
+xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2         ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.78  l=13.7      ad=0.226  as=0.226  pd=2.14  ps=2.14
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6         ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 .ends nukar_shaper_feedback
 .subckt nukar_shaper_pole a b trim3 trim2 trim1 trim0  trimb3 trimb2 trimb1 trimb0 vdd vss
-xr     a     n4    vss  sky130_fd_pr__res_high_po   w=0.35  l=40.14
-xrs3   n4    n3    vss  sky130_fd_pr__res_high_po   w=0.35  l=3.60
-xrs2   n3    n2    vss  sky130_fd_pr__res_high_po   w=0.35  l=1.32
-xrs1   n2    n1    vss  sky130_fd_pr__res_high_po   w=0.35  l=0.18
-xrs0   n1    b     vss  sky130_fd_pr__res_high_po   w=0.35  l=-0.39
+xr     a     n4    vss  sky130_fd_pr__res_high_po   w=0.35  l=54.14
+xrs3   n4    n3    vss  sky130_fd_pr__res_high_po   w=0.35  l=5.16
+xrs2   n3    n2    vss  sky130_fd_pr__res_high_po   w=0.35  l=2.10
+xrs1   n2    n1    vss  sky130_fd_pr__res_high_po   w=0.35  l=0.57
+xrs0   n1    b     vss  sky130_fd_pr__res_high_po   w=0.35  l=-0.20
 xts3   n4    n3    trim3  trimb3  vdd  vss  nukar_trim_switch
 xts2   n3    n2    trim2  trimb2  vdd  vss  nukar_trim_switch
 xts1   n2    n1    trim1  trimb1  vdd  vss  nukar_trim_switch
 xts0   n1    b     trim0  trimb0  vdd  vss  nukar_trim_switch
-xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.97  l=5.97  ad=1.73  as=1.73  pd=12.5  ps=12.5
+xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.20  l=4.20  ad=1.22  as=1.22  pd=8.98  ps=8.98
 .ends nukar_shaper_pole
 .subckt nukar_shaper_output pa inn shout vr2 vrep trim3 trim2 trim1 trim0  trimb3 trimb2 trimb1 trimb0 vdd vss
-xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=40.14
-xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=3.60
-xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=1.32
-xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=0.18
-xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=-0.39
+xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=54.14
+xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.16
+xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=2.10
+xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=0.57
+xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=-0.20
 xt4s3  r4n4  r4n3  trim3  trimb3  vdd  vss  nukar_trim_switch
 xt4s2  r4n3  r4n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt4s1  r4n2  r4n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt4s0  r4n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
-xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=163.44
-xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=17.30
-xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=8.17
-xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=3.60
-xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=1.32
+xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=221.26
+xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=23.73
+xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=11.38
+xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.21
+xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.12
 xt5s3  r5n4  r5n3  trim3  trimb3  vdd  vss  nukar_trim_switch
 xt5s2  r5n3  r5n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt5s1  r5n2  r5n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt5s0  r5n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=3.00  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=3.00  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.40  l=3.40  ad=0.986  as=0.986  pd=7.38  ps=7.38
+xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.40  l=3.40  ad=0.986  as=0.986  pd=7.38  ps=7.38
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1203.49
 xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=330.26
