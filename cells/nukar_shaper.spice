@@ -43,12 +43,12 @@ cwout   shout  vss  30f
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 
 * R1, 310 kOhm nominal, level-shift tap a third from v1
-xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=102.74
-xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=175.36
-xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=30.15
-xr1s2  r1n3  r1n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=14.59
-xr1s1  r1n2  r1n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=6.81
-xr1s0  r1n1  sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.92
+xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
+xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=178.21
+xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=30.65
+xr1s2  r1n3  r1n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=14.84
+xr1s1  r1n2  r1n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=6.94
+xr1s0  r1n1  sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.99
 xt1s3  r1n4  r1n3  trim3  trimb3  vdd  vss  nukar_trim_switch
 xt1s2  r1n3  r1n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt1s1  r1n2  r1n1  trim1  trimb1  vdd  vss  nukar_trim_switch
@@ -57,8 +57,8 @@ xt1s0  r1n1  sum   trim0  trimb0  vdd  vss  nukar_trim_switch
 * C1, 76 fF as two 152 fF gate capacitors in series
 * The common node returns to vss through an off lvt device of tens of MOhm,
 * because a bare junction would leave it floating near threshold after power-up.
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.75  l=2.75  ad=0.797  as=0.797  pd=6.08  ps=6.08
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.75  l=2.75  ad=0.797  as=0.797  pd=6.08  ps=6.08
+xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
+xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * level shift
@@ -67,19 +67,19 @@ xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29 
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
 xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
-xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=102.74
+xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
 xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 
 * replica of v1's rest for stage 2, a quarter of the current
 * Its length also allows for the reference divider's 0.6 uA.
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2         ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.78  l=13.7      ad=0.226  as=0.226  pd=2.14  ps=2.14
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8         ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
 * taken back out of v1 here rather than through the amplifier.
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6         ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6.8       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 
@@ -100,7 +100,7 @@ xts3   n4    n3    trim3  trimb3  vdd  vss  nukar_trim_switch
 xts2   n3    n2    trim2  trimb2  vdd  vss  nukar_trim_switch
 xts1   n2    n1    trim1  trimb1  vdd  vss  nukar_trim_switch
 xts0   n1    b     trim0  trimb0  vdd  vss  nukar_trim_switch
-xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.20  l=4.20  ad=1.22  as=1.22  pd=8.98  ps=8.98
+xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.15  as=1.15  pd=8.48  ps=8.48
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------
@@ -132,8 +132,8 @@ xt5s1  r5n2  r5n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt5s0  r5n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
 
 * C5, 15 fF as two 30 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.40  l=3.40  ad=0.986  as=0.986  pd=7.38  ps=7.38
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.40  l=3.40  ad=0.986  as=0.986  pd=7.38  ps=7.38
+xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
+xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd to the replica of v1's rest

@@ -1,3 +1,3 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the second shaper stage's loop with the 1 pF load | at least 60 | 64.317 | deg | tt | 64.317 | 64.317 | met on the schematic |
+| phase margin of the second shaper stage's loop with the 1 pF load | at least 60 | 61.288 | deg | ff_70c_1v90 | 61.288 | 61.288 | met on the schematic |
