@@ -73,8 +73,8 @@ xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad
 
 * replica of v1's rest for stage 2, a quarter of the current
 * Its length also allows for the reference divider's 0.6 uA.
-xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2         ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8         ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2         ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
@@ -137,8 +137,8 @@ xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd to the replica of v1's rest
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1203.49
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=330.26
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2407.95
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=661.49
 xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
 
 .ends nukar_shaper_output

@@ -91,8 +91,8 @@ xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad
 xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
 xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
-xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2         ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=8         ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2         ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
 xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6.8       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
@@ -131,8 +131,8 @@ xt5s0  r5n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
 xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
 xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1203.49
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=330.26
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2407.95
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=661.49
 xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
 .ends nukar_shaper_output
 .subckt nukar_trim_switch a b bit bitb vdd vss
