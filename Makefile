@@ -6,14 +6,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test signoff sweep-m1 clean
+.PHONY: sim test measure-tests signoff sweep-m1 clean
 
 # the channel at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/nukar.toml channel --corner tt
 
 # what CI runs
-test: signoff
+test: measure-tests signoff
+
+# known-answer tests of the benches' figure code
+measure-tests:
+	sh tests/run_measure_tests.sh
 
 signoff:
 	@mkdir -p build

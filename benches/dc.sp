@@ -35,16 +35,21 @@ let vov_c2  = v(xchannel.xshaper.pa) - @m.xchannel.xshaper.xpole.xc.msky130_fd_p
 let vov_c5o = v(shout) - @m.xchannel.xshaper.xst2.xc5o.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vov_c5i = v(xchannel.xshaper.inn) - @m.xchannel.xshaper.xst2.xc5i.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vov_cr  = v(xchannel.xshaper.vr2) - @m.xchannel.xshaper.xst2.xcr.msky130_fd_pr__nfet_01v8_lvt[vth]
-compose overdrive values $&vov_c1v $&vov_c1s $&vov_c2 $&vov_c5o $&vov_c5i $&vov_cr
-let cap_vov_mv = (vecmin(overdrive) - 0.4)*1e3
-print cap_vov_mv
+let overdrive = vector(6)
+let overdrive[0] = vov_c1v
+let overdrive[1] = vov_c1s
+let overdrive[2] = vov_c2
+let overdrive[3] = vov_c5o
+let overdrive[4] = vov_c5i
+let overdrive[5] = vov_cr
+set first_op = $curplot
 
 * output stage saturation voltages, kept for the 20 fC peak below
 let sat_top = @m.xchannel.xshaper.xota1.xm5.msky130_fd_pr__pfet_01v8[vdsat] + @m.xchannel.xshaper.xota1.xm7.msky130_fd_pr__pfet_01v8[vdsat]
 set sat_top = $&sat_top
 let floor_out = v(xchannel.xshaper.xota2.d2) + @m.xchannel.xshaper.xota2.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set floor_out = $&floor_out
-let offset_zero = abs(v(xchannel.sum) - v(in))
+let offset_zero = v(xchannel.sum) - v(in)
 set offset_zero = $&offset_zero
 
 * ----------------------------------------------------------------------------
@@ -54,13 +59,10 @@ alterparam ileak = 100n
 reset
 op
 let mf_vsd_mv = (v(in) - v(xchannel.out))*1e3
-let offset_leak = abs(v(xchannel.sum) - v(in))
-let sum_offset_mv = $offset_zero*1e3
-if offset_leak > $offset_zero
-  let sum_offset_mv = offset_leak*1e3
-end
+let offset_leak = v(xchannel.sum) - v(in)
+set offset_leak = $&offset_leak
 let out_bottom_mv = (v(xchannel.out) - 20e-15/206e-15 - v(xchannel.xfront.xcsa.fold) - @m.xchannel.xfront.xcsa.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-print mf_vsd_mv sum_offset_mv out_bottom_mv
+print mf_vsd_mv out_bottom_mv
 
 * room at the amplifier outputs at the 20 fC peak
 save v(xchannel.xshaper.v1) v(shout) v(vdd)
@@ -70,5 +72,15 @@ meas tran shout_low  min v(shout) from=1u to=1.4u
 let v1_room_mv    = (v(vdd)[0] - v1_peak - $sat_top)*1e3
 let shout_room_mv = (shout_low - $floor_out)*1e3
 print v1_room_mv shout_room_mv
+
+* worst copy offset and gate-capacitor overdrive
+let offsets = vector(2)
+let offsets[0] = $offset_zero
+let offsets[1] = $offset_leak
+let overdrive = {$first_op}.overdrive
+.endc
+.include benches/measure/worst.ctl
+.control
+print sum_offset_mv cap_vov_mv
 .endc
 .end

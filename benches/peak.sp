@@ -12,11 +12,12 @@ xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
 
 .control
 set num_threads=1
+set t_signal = 1e-6
 save v(shout)
 tran 0.05n 1.3u 0 0.1n
-
-meas tran tmax_s  min_at v(shout) from=1u to=1.3u
-let tpeak_ns = (tmax_s - 1.00275u)*1e9
+.endc
+.include benches/measure/pulse.ctl
+.control
 print tpeak_ns
 .endc
 .end

@@ -21,14 +21,12 @@ rgrid  grid  0  1meg
 
 .control
 set num_threads=1
+set t_signal = 100e-6
 save v(shout)
 tran 1n 100.4u 0 5n uic
-
-meas tran base_v  avg    v(shout) from=99.8u to=100u
-meas tran peak_v  min    v(shout) from=100u to=100.3u
-meas tran tmax_s  min_at v(shout) from=100u to=100.3u
-let pulse_mv = (base_v - peak_v)*1e3
-let tpeak_ns = (tmax_s - 100.00275u)*1e9
+.endc
+.include benches/measure/pulse.ctl
+.control
 print pulse_mv tpeak_ns
 .endc
 .end

@@ -34,18 +34,9 @@ cwout   load   0      30f
 .control
 set num_threads=1
 ac dec 40 1k 10g
-let v_first = v(load)
-let i_first = i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 10g
-let d = 2*(ac1.i_first*v(load) - ac1.v_first*i(vprobe)) + ac1.v_first + i(vprobe)
-let loop = -1/(1 - 1/d)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac crossover_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=crossover_hz
-let pm_deg = 180 + phase_deg
+.endc
+.include benches/measure/loop.ctl
+.control
 print pm_deg
 .endc
 .end
