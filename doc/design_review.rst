@@ -19,12 +19,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R1
      - Mf cannot carry 100 nA at tt, and at ss 0 C its gate would sit below vss, so the charge loop has no linear DC state at 100 nA.
      - serious
-     - Mf sized for current (W/L = 0.84/8, replica at 270 nA): 59 mV at 100 nA and a 270 nA saturation current at tt. M1 is an lvt device at l = 0.6, which keeps vg at 0.2 V or more at ss 0 C.
+     - Mf sized for current (pfet_01v8_lvt 0.84/8 um, replica at 279 nA at tt): 58 mV at 100 nA at tt and at most 72 mV at any corner. M1 is an lvt device at l = 0.6, which keeps vg at 0.20 V at ss 0 C, and the replica's sink is a weak-inversion mirror that still saturates there.
      - dc bench (rows replica_gate, feedback_drop, feedback_saturation, headroom_replica_sink) at every corner; leakage, undershoot and inl at 100 nA
    * - R2
      - The charge loop's rise and OTA1's pole were missing from the time budget, so the peak landed at 63 to 76 ns.
      - serious
-     - Both count as shaper poles. The trim code 8 lands the channel on 50 ns at tt with them included.
+     - Both count as shaper poles. With them included, trim code 8 gives 49.6 ns and 20.3 mV/fC at tt.
      - peak, channel and leakage rows
    * - R3
      - The thin-oxide gate capacitance does not move across corners, so no oxide term compensates the resistor spread.

@@ -29,3 +29,11 @@ With the common node returned to vss through an lvt device with its gate at vss,
 ## 7. No room for v1 with a unity-gain output stage
 
 With OTA2 as a follower, v1 had to swing about 0.66 V for 20 fC plus 0.13 V of leakage shift. Between the C1 devices' overdrive limit (about 0.8 V at ss 0 C) and OTA1's output limit (VDD - 0.2 V) there was at most 0.7 V at ss 0 C. The second stage is now inverting with a gain of 2, which halves v1's swing. Its reference is a filtered divider from vdd to a replica of v1's rest.
+
+## 8. Stage 2 rang with a small C5
+
+With R5 = 380 kOhm and C5 = 15 fF, the loop of OTA2 had 45 degrees of phase margin and the output rang after the pulse, which gave 2.3 % undershoot at tt. C5 is now about 45 fF (two 90 fF gate capacitors) with R5 = 246 kOhm and R2 = R4 = 61 kOhm, which keeps the stage-2 gain at 2 and gives 61 to 67 degrees over the corners.
+
+## 9. Replica of v1's rest off by 75 mV at ss 0 C
+
+The replica that sets stage 2's reference carried a quarter of the tap current plus the reference divider's 0.5 uA, at a different length from the level-shift device. Its current density, and so its V_GS, moved against v1's rest across the corners. At ss 0 C shout rested 0.13 V below vdd, OTA2 left its high-gain region at 0 nA, and the gain moved by 11.8 % with leakage while INL reached 1.2 %. The replica now carries half the tap current at the same length as the level-shift device, and the divider is 3 MOhm, which keeps shout between 0.24 and 0.38 V below vdd at every corner.
