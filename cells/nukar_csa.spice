@@ -9,6 +9,8 @@
 
 * input device
 * lvt for gate drive at ss 0 C, l=0.6 keeps room for the load at ff 70 C
+* 150 um is within 2.5 % of the ENC minimum (300 to 400 um at tt) with half
+* the gate capacitance, which keeps the charge loop's rise short.
 xm1   fold  in    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=150  l=0.6  nf=30  ad=22.5  as=22.5  pd=164   ps=164
 
 * fold current, 28 times the local mirror (67 uA)

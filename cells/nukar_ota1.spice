@@ -1,7 +1,6 @@
-*-----------------------------------------------------------------------
-* nukar_ota1.spice
-* folded-cascode OTA for the first shaper stage
-*-----------------------------------------------------------------------
+* ============================================================================
+* nukar_ota1.spice  --  folded-cascode OTA for the first shaper stage
+* ============================================================================
 
 .subckt nukar_ota1 inp inn out vdd vss vbn
 * input pair

@@ -1,7 +1,6 @@
-*-----------------------------------------------------------------------
-* nukar_ota2.spice
-* class-AB telescopic OTA for the second shaper stage
-*-----------------------------------------------------------------------
+* ============================================================================
+* nukar_ota2.spice  --  class-AB telescopic OTA for the second shaper stage
+* ============================================================================
 
 .subckt nukar_ota2 inp inn out vdd vss vbn
 * input pair

@@ -12,11 +12,11 @@ trap 'rm -rf "$work"' EXIT
 
 echo "# M1 width against ENC at tt"
 echo
-echo "Made by tools/sweep_m1.sh: the enc bench at tt on the schematic, with M1 and its replica scaled together."
+echo "Made by tools/sweep_m1.sh: the enc bench at tt on the schematic, with M1 and its replica scaled together at 5 um a finger. M1 keeps the junction areas of its 30-finger layout, and the trim code stays at 8, so the peaking time moves a little with the width."
 echo
 echo "| M1 fingers | M1 width (um) | ENC (e) |"
 echo "|---|---|---|"
-for fingers in 10 20 30 40 60; do
+for fingers in 10 20 30 40 60 80 120; do
   replica=$((fingers / 10))
   copy="$work/m1_$fingers"
   mkdir -p "$copy"
