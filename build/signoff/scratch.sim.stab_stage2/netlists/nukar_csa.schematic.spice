@@ -1,31 +1,0 @@
-* nukar_csa
-.subckt nukar_csa in out vdd vss vbn vbnc vbp
-xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.6 nf=30 ad=22.5 as=22.5 pd=164 ps=164
-xmn fold gn sn vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=4.35 as=4.35 pd=34.4 ps=34.4
-xrs1 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs2 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs3 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs4 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs5 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs6 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs7 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs8 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs9 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs10 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs11 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs12 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs13 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrs14 sn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xmq nd vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=7.25 as=7.25 pd=51.5 ps=51.5
-xmd nd nd dd vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrd1 dd dm vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrd2 dm vss vss sky130_fd_pr__res_high_po w=0.35 l=59.26
-xrgn nd gn vss sky130_fd_pr__res_high_po w=0.35 l=500.89
-xcgn vss gn vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
-xrgp vbp vbpf vss sky130_fd_pr__res_high_po w=0.35 l=500.89
-xcgp vss vbpf vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
-xrgc vbnc vbncf vss sky130_fd_pr__res_high_po w=0.35 l=500.89
-xcgc vss vbncf vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
-xmc out vbncf fold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-xmp out vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=6 ad=8.12 as=8.12 pd=57.8 ps=57.8
-.ends nukar_csa
