@@ -42,7 +42,7 @@ cwout   shout  vss  30f
 .subckt nukar_shaper_feedback v1 sum in vrep trim3 trim2 trim1 trim0
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* R1, 310 kOhm nominal, level-shift tap a third from v1
+* R1, 315 kOhm nominal, level-shift tap a third from v1
 xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
 xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=178.21
 xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=30.65
@@ -54,9 +54,11 @@ xt1s2  r1n3  r1n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt1s1  r1n2  r1n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt1s0  r1n1  sum   trim0  trimb0  vdd  vss  nukar_trim_switch
 
-* C1, 76 fF as two 152 fF gate capacitors in series
-* The common node returns to vss through an off lvt device of tens of MOhm,
-* because a bare junction would leave it floating near threshold after power-up.
+* C1, about 28 fF as two 55 fF gate capacitors in series
+* The common node returns to vss through a diode-connected lvt device, because
+* an off device or a bare junction leaves it near threshold long after
+* power-up. The diode discharges it within microseconds and then leaves it
+* near 0 V with hundreds of MOhm.
 xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
 xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -71,8 +73,8 @@ xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
 xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 
-* replica of v1's rest for stage 2, a quarter of the current
-* Its length also allows for the reference divider's 0.6 uA.
+* replica of v1's rest for stage 2, half the tap current
+* Same length as xmls. Its width allows for the reference divider's 0.25 uA.
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2         ad=1.16   as=1.16   pd=8.58  ps=8.58
 xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
 
@@ -88,7 +90,7 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * ----------------------------------------------------------------------------
 * RC pole into stage 2
 * ----------------------------------------------------------------------------
-* With R4 behind it the pole is (R2 || R4) C2, about 9 ns.
+* With R4 behind it the pole is (R2 || R4) C2.
 .subckt nukar_shaper_pole a b trim3 trim2 trim1 trim0
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 xr     a     n4    vss  sky130_fd_pr__res_high_po   w=0.35  l=54.14
@@ -109,7 +111,7 @@ xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.1
 .subckt nukar_shaper_output pa inn shout vr2 vrep trim3 trim2 trim1 trim0
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* R4, 150 kOhm nominal
+* R4, 61 kOhm nominal
 xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=54.14
 xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.16
 xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=2.10
@@ -120,7 +122,7 @@ xt4s2  r4n3  r4n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt4s1  r4n2  r4n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt4s0  r4n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
 
-* R5, 600 kOhm nominal
+* R5, 246 kOhm nominal
 xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=221.26
 xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=23.73
 xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=11.38
@@ -131,7 +133,7 @@ xt5s2  r5n3  r5n2  trim2  trimb2  vdd  vss  nukar_trim_switch
 xt5s1  r5n2  r5n1  trim1  trimb1  vdd  vss  nukar_trim_switch
 xt5s0  r5n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
 
-* C5, 15 fF as two 30 fF gate capacitors in series, common node as in C1
+* C5, about 48 fF as two 96 fF gate capacitors in series, common node as in C1
 xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
 xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58

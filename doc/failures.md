@@ -32,7 +32,7 @@ With OTA2 as a follower, v1 had to swing about 0.66 V for 20 fC plus 0.13 V of l
 
 ## 8. Stage 2 rang with a small C5
 
-With R5 = 380 kOhm and C5 = 15 fF, the loop of OTA2 had 45 degrees of phase margin and the output rang after the pulse, which gave 2.3 % undershoot at tt. C5 is now about 45 fF (two 90 fF gate capacitors) with R5 = 246 kOhm and R2 = R4 = 61 kOhm, which keeps the stage-2 gain at 2 and gives 61 to 67 degrees over the corners.
+With R5 = 380 kOhm and C5 = 15 fF, the loop of OTA2 had 45 degrees of phase margin and the output rang after the pulse, which gave 2.3 % undershoot at tt. C5 is now about 48 fF (two 96 fF gate capacitors) with R5 = 246 kOhm and R2 = R4 = 61 kOhm, which keeps the stage-2 gain at 2 and gives 61 to 67 degrees over the corners.
 
 ## 9. Replica of v1's rest off by 75 mV at ss 0 C
 
