@@ -8,8 +8,8 @@ nukar stab_stage1: first shaper stage phase margin
 .include cells/nukar_front.spice
 .include cells/nukar_shaper.spice
 
-xbias   iref   vdd    0      vbn    vbnc   vbp    vref                nukar_bias
-xfront  in     out    sum    vref   vdd    0      vbn    vbnc   vbp   nukar_front
+xbias   iref   vdd    0      vbn    vbs    vbnc   vbp    vref                       nukar_bias
+xfront  in     out    out    sum    vref   vdd    0      vbn    vbs    vbnc   vbp   nukar_front
 
 * stage 1, probe between OTA1 and v1
 xota1   in     sum    drive  vdd    0      vbn                        nukar_ota1

@@ -8,8 +8,8 @@ nukar stab_stage2: second shaper stage phase margin with the 1 pF load
 .include cells/nukar_front.spice
 .include cells/nukar_shaper.spice
 
-xbias   iref   vdd    0      vbn    vbnc   vbp    vref                nukar_bias
-xfront  in     out    sum    vref   vdd    0      vbn    vbnc   vbp   nukar_front
+xbias   iref   vdd    0      vbn    vbs    vbnc   vbp    vref                       nukar_bias
+xfront  in     out    out    sum    vref   vdd    0      vbn    vbs    vbnc   vbp   nukar_front
 
 * stage 1 and the RC pole feed stage 2
 xota1   in     sum    v1     vdd    0      vbn                        nukar_ota1

@@ -1,9 +1,11 @@
 * ============================================================================
-* nukar_bias.spice  --  mirrors and references from the 10 uA input
+* nukar_bias.spice  --  mirrors, filtered bias lines and input replica
 * ============================================================================
-* No vbpc port, since the charge amplifier has no PMOS cascode.
+* No vbpc port, since the charge amplifier has no PMOS cascode. The RC
+* filters and the fold sink's mirror diode sit here, so the drawn core holds
+* the signal path alone.
 
-.subckt nukar_bias iref vdd vss vbn vbnc vbp vref
+.subckt nukar_bias iref vdd vss vbn vbs vbnc vbp vref
 
 * reference diode, 10 uA at the vbn density
 xmd   iref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=2    nf=2  ad=0.87  as=0.87  pd=6.87  ps=6.87
@@ -13,12 +15,26 @@ xrvb  iref  vbn   vss   sky130_fd_pr__res_high_po   w=0.35  l=1002.75
 xcvb  vss   vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
 * PMOS load bias, 2.5 uA into the vbp diode
-xnp   vbp   iref  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
-xpd   vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
+xnp   vbpd  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 
 * cascode bias at 1.5 uA, a long diode for V_GS plus the fold headroom
-xpc   vbnc  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=4    nf=3  ad=4.64  as=4.64  pd=33.2  ps=33.2
-xnc   vbnc  vbnc  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         ad=0.122 as=0.122 pd=1.42  ps=1.42
+xpc   vbncd vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=4    nf=3  ad=4.64  as=4.64  pd=33.2  ps=33.2
+xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* fold sink mirror diode, half a unit at 2.4 uA with 28 times the degeneration
+xmq   nd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
+xmm   nd    nd    dd    vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrd1  dd    dm    vss   sky130_fd_pr__res_high_po   w=0.35  l=59.26
+xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=59.26
+
+* bias filters, about 80 kHz
+xrgn  nd    vbs   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
+xcgn  vss   vbs   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
+xrgp  vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
+xcgp  vss   vbp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
+xrgc  vbncd vbnc  vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
+xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
 * M1 replica, 2 of M1's fingers at M1's current density
 * The sink takes 0.27 uA more than the replica carries, which is what the

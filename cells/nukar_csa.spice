@@ -5,7 +5,7 @@
 * ff 70 C only V_SG(M1), about 0.28 V, lies between out and vdd, and a
 * cascoded load would not saturate there.
 
-.subckt nukar_csa in out vdd vss vbn vbnc vbp
+.subckt nukar_csa in out vdd vss vbs vbnc vbp
 
 * input device
 * lvt for gate drive at ss 0 C, l=0.6 keeps room for the load at ff 70 C
@@ -13,10 +13,10 @@
 * the gate capacitance, which keeps the charge loop's rise short.
 xm1   fold  in    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=150  l=0.6  nf=30  ad=22.5  as=22.5  pd=164   ps=164
 
-* fold current, 28 times the local mirror (67 uA)
+* fold sink, 28 times the mirror diode in nukar_bias (67 uA)
 * Source degeneration cuts the sink's noise current to about a quarter of
 * M1's, since an undegenerated mirror at this current would dominate ENC.
-xmn   fold  gn    sn    vss  sky130_fd_pr__nfet_01v8      w=28   l=2    nf=14  ad=4.35  as=4.35  pd=34.4  ps=34.4
+xmn   fold  vbs   sn    vss  sky130_fd_pr__nfet_01v8      w=28   l=2    nf=14  ad=4.35  as=4.35  pd=34.4  ps=34.4
 xrs1  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
 xrs2  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
 xrs3  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
@@ -32,24 +32,10 @@ xrs12 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
 xrs13 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
 xrs14 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
 
-* local mirror diode, half a unit at 2.4 uA with 28 times the degeneration
-xmq   nd    vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4   ad=7.25  as=7.25  pd=51.5  ps=51.5
-xmd   nd    nd    dd    vss  sky130_fd_pr__nfet_01v8      w=1    l=2           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrd1  dd    dm    vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
-xrd2  dm    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=59.26
-
-* bias filters, about 80 kHz
-xrgn  nd    gn    vss   sky130_fd_pr__res_high_po  w=0.35  l=500.89
-xcgn  vss   gn    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5   ad=4.35  as=4.35  pd=31.7  ps=31.7
-xrgp  vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35  l=500.89
-xcgp  vss   vbpf  vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5   ad=4.35  as=4.35  pd=31.7  ps=31.7
-xrgc  vbnc  vbncf vss   sky130_fd_pr__res_high_po  w=0.35  l=500.89
-xcgc  vss   vbncf vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5   ad=4.35  as=4.35  pd=31.7  ps=31.7
-
 * NMOS cascode, 3 uA, short for a high pole at fold
-xmc   out   vbncf fold  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  nf=2   ad=0.87  as=0.87  pd=6.87  ps=6.87
+xmc   out   vbnc  fold  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  nf=2   ad=0.87  as=0.87  pd=6.87  ps=6.87
 
 * PMOS load, 3 uA in weak inversion for a low saturation voltage
-xmp   out   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=48   l=4    nf=6   ad=8.12  as=8.12  pd=57.8  ps=57.8
+xmp   out   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=48   l=4    nf=6   ad=8.12  as=8.12  pd=57.8  ps=57.8
 
 .ends nukar_csa
