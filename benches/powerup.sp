@@ -1,6 +1,6 @@
 nukar powerup: supply ramped from 0 V, 4 fC 100 us later
 * ============================================================================
-* powerup.sp  --  start-up of C1's common node and the input low-pass
+* powerup.sp  --  start-up of the bias generator and C1's common node
 * ============================================================================
 * Every node starts at 0 V (uic), so no operating point hides a slow node.
 
@@ -22,11 +22,13 @@ rgrid  grid  0  1meg
 .control
 set num_threads=1
 set t_signal = 100e-6
-save v(shout)
+save v(shout) @m.xchannel.xbias.xg1.msky130_fd_pr__nfet_01v8[id]
 tran 1n 100.4u 0 5n uic
+meas tran generator_a avg @m.xchannel.xbias.xg1.msky130_fd_pr__nfet_01v8[id] from=90u to=99u
+let generator_ua = generator_a*1e6
 .endc
 .include benches/measure/pulse.ctl
 .control
-print pulse_mv tpeak_ns
+print pulse_mv tpeak_ns generator_ua
 .endc
 .end

@@ -7,15 +7,52 @@
 
 .subckt nukar_bias iref vdd vss vbn vbs vbnc vbp vref
 
-* reference diode, 10 uA at the vbn density
+* reference diode, 10 uA from the bench
+* The bench reference starts the generator below and sets M1's replica. Every
+* current that sets a gm comes from the generator instead.
 xmd   iref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=2    nf=2  ad=0.87  as=0.87  pd=6.87  ps=6.87
 
+* ----------------------------------------------------------------------------
+* Constant-gm generator
+* ----------------------------------------------------------------------------
+* Both NMOS sides run in weak inversion, so the current is n UT ln(8) / R
+* on a 0.35 um res_high_po bar like the shaper's. A weak-inversion gm fed
+* from it is ln(8) / R, and the active poles follow the shaping resistors.
+
+* unit diode and the 8 units over the bar
+xg1   gn1   gn1   vss   vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2a  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2b  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2c  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2d  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2e  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2f  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2g  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xg2h  pgm   gn1   gs    vss   sky130_fd_pr__nfet_01v8      w=20   l=2    nf=4  ad=2.9   as=2.9   pd=22.9  ps=22.9
+xrg   gs    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=60.5
+
+* PMOS mirror, 1 : 1 and the output to vbg
+xgp1  pgm   pgm   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgp2  gn1   pgm   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgp3  vbg   pgm   vdd   vdd   sky130_fd_pr__pfet_01v8      w=5    l=4          ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* output diode at the density of the bench diode
+xmg   vbg   vbg   vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* start-up
+* Pulls pgm down while vbg is below the bench diode's level. Once running,
+* vbg and iref sit at the same density and the device is off.
+xst   pgm   iref  vbg   vss   sky130_fd_pr__nfet_01v8      w=2    l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ----------------------------------------------------------------------------
+* Mirrors
+* ----------------------------------------------------------------------------
 * vbn through a low-pass, no DC current flows in the resistor
-xrvb  iref  vbn   vss   sky130_fd_pr__res_high_po   w=0.35  l=1002.75
+xrvb  vbg   vbn   vss   sky130_fd_pr__res_high_po   w=0.35  l=1002.75
 xcvb  vss   vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
 * PMOS load bias, 2.5 uA into the vbp diode
-xnp   vbpd  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnp   vbpd  vbg   vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
 xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 
 * cascode bias at 1.5 uA, a long diode for V_GS plus the fold headroom
