@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test measure-tests signoff sweep-m1 clean
+.PHONY: sim test measure-tests signoff sweep-m1 corners crossings clean
 
 # the channel at the typical corner
 sim:
@@ -30,6 +30,14 @@ signoff:
 # M1 width against ENC at tt, recorded in doc/m1_sweep.md
 sweep-m1:
 	sh tools/sweep_m1.sh > doc/m1_sweep.md
+
+# peaking-time split at the extreme corners, recorded in doc/corners.md
+corners:
+	python3 tools/corners.py
+
+# every bench at the corner crossings, recorded in doc/crossings.md
+crossings:
+	python3 tools/crossings.py
 
 clean:
 	rm -rf build
