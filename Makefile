@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test measure-tests signoff sweep-m1 corners crossings clean
+.PHONY: sim test measure-tests signoff sweep-m1 corners crossings headroom-devices clean
 
 # the channel at the typical corner
 sim:
@@ -17,7 +17,12 @@ test: measure-tests signoff
 
 # known-answer tests of the benches' figure code
 measure-tests:
+	python3 tools/headroom_devices.py --check
 	sh tests/run_measure_tests.sh
+
+# device lists of the dc bench's headroom groups, typed out from cells/
+headroom-devices:
+	python3 tools/headroom_devices.py
 
 signoff:
 	@mkdir -p build

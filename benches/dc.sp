@@ -1,56 +1,52 @@
 nukar dc: operating point and headroom at 0 and 100 nA
 * ============================================================================
-* dc.sp  --  replica levels, copy offset and headroom per node
+* dc.sp  --  replica levels, copy offset and headroom per device group
 * ============================================================================
-* Headroom figures are margins in mV: a device's V_DS above its saturation
-* voltage, a gate capacitor's overdrive above 400 mV, and the room left at
-* the amplifier outputs at the peak of 20 fC with 100 nA of leakage.
+* The charge amplifier is built here from its schematic cells, because an
+* extracted core carries no device names to read. Extraction adds capacitance
+* only, so the operating point is the same. Headroom figures are the least
+* V_DS - V_DSAT over each group's devices in mV, at rest (0 and 100 nA) and
+* over a 20 fC pulse at 100 nA.
 
 .include benches/nukar_testbench.spice
-.include cells/nukar_front.spice
+.include cells/nukar_csa.spice
+.include cells/nukar_feedback.spice
+.include cells/nukar_pz.spice
 .include cells/nukar_shaper.spice
-.include cells/nukar_channel.spice
+.include benches/measure/headroom_devices.ctl
 .param qsig = 20f
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
-
-.control
-set num_threads=1
+xbias    iref  vdd   0      vbn    vbs    vbnc   vbp   vref               nukar_bias
+xcsa     in    out   vdd    0      vbs    vbnc   vbp                      nukar_csa
+xfb      in    out   vref   vg     vdd    0      vbn                      nukar_feedback
+xpz      out   sum   vg                                                   nukar_pz
+xshaper  in    sum   shout  trim3  trim2  trim1  trim0  vdd  0  vbn       nukar_shaper
 
 * ----------------------------------------------------------------------------
 * No leakage
 * ----------------------------------------------------------------------------
+.control
+set num_threads=1
 op
-let vg_v       = v(xchannel.xfront.vg)
-let mf_isat_na = @m.xchannel.xfront.xfb.xms.msky130_fd_pr__nfet_01v8[id]*1e9
-let vg_sink_mv = (vg_v - @m.xchannel.xfront.xfb.xms.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-let out_top_mv = (v(vdd) - v(xchannel.out) - @m.xchannel.xfront.xcsa.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
-let fold_mv    = (v(xchannel.xfront.xcsa.fold) - v(xchannel.xfront.xcsa.sn) - @m.xchannel.xfront.xcsa.xmn.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-print vg_v mf_isat_na vg_sink_mv out_top_mv fold_mv
+let vg_v       = v(vg)
+let mf_isat_na = @m.xfb.xms.msky130_fd_pr__nfet_01v8[id]*1e9
+print vg_v mf_isat_na
 
 * gate capacitor overdrive, lowest of C1, C2, C5 and the stage-2 reference
-let vov_c1v = v(xchannel.xshaper.v1) - @m.xchannel.xshaper.xfb1.xc1v.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_c1s = v(xchannel.sum) - @m.xchannel.xshaper.xfb1.xc1s.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_c2  = v(xchannel.xshaper.pa) - @m.xchannel.xshaper.xpole.xc.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_c5o = v(shout) - @m.xchannel.xshaper.xst2.xc5o.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_c5i = v(xchannel.xshaper.inn) - @m.xchannel.xshaper.xst2.xc5i.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_cr  = v(xchannel.xshaper.vr2) - @m.xchannel.xshaper.xst2.xcr.msky130_fd_pr__nfet_01v8_lvt[vth]
 let overdrive = vector(6)
-let overdrive[0] = vov_c1v
-let overdrive[1] = vov_c1s
-let overdrive[2] = vov_c2
-let overdrive[3] = vov_c5o
-let overdrive[4] = vov_c5i
-let overdrive[5] = vov_cr
-set first_op = $curplot
-
-* output stage saturation voltages, kept for the 20 fC peak below
-let sat_top = @m.xchannel.xshaper.xota1.xm5.msky130_fd_pr__pfet_01v8[vdsat] + @m.xchannel.xshaper.xota1.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-set sat_top = $&sat_top
-let floor_out = v(xchannel.xshaper.xota2.d2) + @m.xchannel.xshaper.xota2.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-set floor_out = $&floor_out
-let offset_zero = v(xchannel.sum) - v(in)
+let overdrive[0] = v(xshaper.v1) - @m.xshaper.xfb1.xc1v.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[1] = v(sum) - @m.xshaper.xfb1.xc1s.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[2] = v(xshaper.pa) - @m.xshaper.xpole.xc.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[3] = v(shout) - @m.xshaper.xst2.xc5o.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[4] = v(xshaper.inn) - @m.xshaper.xst2.xc5i.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[5] = v(xshaper.vr2) - @m.xshaper.xst2.xcr.msky130_fd_pr__nfet_01v8_lvt[vth]
+let offset_zero = v(sum) - v(in)
 set offset_zero = $&offset_zero
+set first_op = $curplot
+.endc
+.include benches/measure/headroom.ctl
+.control
+let rest_zero = headroom_low
 
 * ----------------------------------------------------------------------------
 * 100 nA
@@ -58,20 +54,45 @@ set offset_zero = $&offset_zero
 alterparam ileak = 100n
 reset
 op
-let mf_vsd_mv = (v(in) - v(xchannel.out))*1e3
-let offset_leak = v(xchannel.sum) - v(in)
+let mf_vsd_mv = (v(in) - v(out))*1e3
+let offset_leak = v(sum) - v(in)
 set offset_leak = $&offset_leak
-let out_bottom_mv = (v(xchannel.out) - 20e-15/206e-15 - v(xchannel.xfront.xcsa.fold) - @m.xchannel.xfront.xcsa.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-print mf_vsd_mv out_bottom_mv
+print mf_vsd_mv
+.endc
+.include benches/measure/headroom.ctl
+.control
+let rest_leak = {$first_op}.rest_zero
+let rest_leak = headroom_low
+set leak_op = $curplot
 
-* room at the amplifier outputs at the 20 fC peak
-save v(xchannel.xshaper.v1) v(shout) v(vdd)
-tran 0.1n 1.4u 0 0.5n
-meas tran v1_peak    max v(xchannel.xshaper.v1) from=1u to=1.4u
-meas tran shout_low  min v(shout) from=1u to=1.4u
-let v1_room_mv    = (v(vdd)[0] - v1_peak - $sat_top)*1e3
-let shout_room_mv = (shout_low - $floor_out)*1e3
-print v1_room_mv shout_room_mv
+* 20 fC at 100 nA
+foreach device $headroom_devices
+  save @{$device}[vds] @{$device}[vdsat]
+end
+tran 0.1n 1.6u 0 0.5n
+.endc
+.include benches/measure/headroom.ctl
+.control
+let rest = {$first_op}.rest_zero
+let rest_leak = {$leak_op}.rest_leak
+let excess = rest - rest_leak
+let rest = rest - (excess + abs(excess))/2
+let peak = headroom_low
+let headroom_csa_mv              = rest[0]*1e3
+let headroom_csa_peak_mv         = peak[0]*1e3
+let headroom_replica_mv          = rest[1]*1e3
+let headroom_replica_peak_mv     = peak[1]*1e3
+let headroom_ota1_mv             = rest[2]*1e3
+let headroom_ota1_peak_mv        = peak[2]*1e3
+let headroom_ota2_mv             = rest[3]*1e3
+let headroom_ota2_peak_mv        = peak[3]*1e3
+let headroom_level_shift_mv      = rest[4]*1e3
+let headroom_level_shift_peak_mv = peak[4]*1e3
+let headroom_bias_mv             = rest[5]*1e3
+let headroom_bias_peak_mv        = peak[5]*1e3
+print headroom_csa_mv headroom_csa_peak_mv headroom_replica_mv headroom_replica_peak_mv
+print headroom_ota1_mv headroom_ota1_peak_mv headroom_ota2_mv headroom_ota2_peak_mv
+print headroom_level_shift_mv headroom_level_shift_peak_mv headroom_bias_mv headroom_bias_peak_mv
 
 * worst copy offset and gate-capacitor overdrive
 let offsets = vector(2)
