@@ -2,11 +2,14 @@
 # Makefile  --  Nukar simulation and sign-off targets
 # ============================================================================
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test measure-tests signoff sweep-m1 clean
+.PHONY: sim test measure-tests layout layout-png signoff sweep-m1 clean
 
 # the channel at the typical corner
 sim:
@@ -19,7 +22,20 @@ test: measure-tests signoff
 measure-tests:
 	sh tests/run_measure_tests.sh
 
-signoff:
+# nukar_front drawn by the kit's generators, GDS in build/gds
+layout:
+	@rm -rf build/mag build/gds/nukar_front.gds
+	@mkdir -p build/mag build/gds
+	cd build/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../tools/layout/nukar_front.tcl > ../layout.log 2>&1 \
+	  || { tail -n 20 ../layout.log; exit 1; }
+	@test -s build/gds/nukar_front.gds
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON) tools/layout/render_png.py build/gds/nukar_front.gds doc/nukar_front_layout.png
+
+signoff: layout
 	@mkdir -p build
 	@set -e; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \

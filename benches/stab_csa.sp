@@ -6,7 +6,10 @@ nukar stab_csa: charge loop phase margin with the 3 pF sensor
 .include benches/nukar_testbench.spice
 .include benches/nukar_loop_probe.spice
 .include cells/nukar_front.spice
+.include cells/nukar_bias.spice
 .include cells/nukar_shaper.spice
+.include cells/nukar_ota1.spice
+.include cells/nukar_ota2.spice
 
 * charge loop, probe between the amplifier output and the feedback side
 xbias   iref   vdd    0      vbn    vbs    vbnc   vbp    vref                       nukar_bias

@@ -70,6 +70,7 @@ The project needs the `signoff` command of this machine, ngspice 45 and the sky1
 ```
 make sim     # the channel at the typical corner (signoff sim ... channel --corner tt)
 make test    # what CI runs: signoff run on every configuration in signoff/
+make layout  # nukar_front's GDS from the kit's Magic generators, in build/gds
 ```
 
 `make sweep-m1` writes the sweep of M1's width against ENC at tt into `doc/m1_sweep.md`. ENC is lowest (667 e) at 300 to 400 um; M1 is drawn at 150 um (683 e), within 2.5 % of that, with half the gate capacitance, which keeps the charge loop's rise short and V_SG(M1) high enough for the load at ff 70 C. `.ci/run` installs the Debian packages it needs and calls `make test`.
@@ -83,7 +84,7 @@ The table below lists the cells. nukar_front, nukar_shaper and nukar_channel are
 | nukar_csa | in out vdd vss vbn vbnc vbp | M1, degenerated fold sink with its local mirror, NMOS cascode, PMOS load, bias filters |
 | nukar_feedback | in out vref vg vdd vss vbn | Cf, Mf (nwell at in), Mf's diode replica and its sink |
 | nukar_pz | out sum vg | Cpz and Mpz as two separate copies of Cf and Mf |
-| nukar_front | in out sum vref vdd vss vbn vbnc vbp | the three cells above and their wire estimates |
+| nukar_front | in out fbout sum vref vdd vss vbn vbs vbnc vbp | the three cells above, drawn by `tools/layout/nukar_front.tcl` |
 | nukar_ota1, nukar_ota2 | inp inn out vdd vss vbn | folded-cascode OTA; class-AB telescopic OTA |
 | nukar_shaper | in sum shout trim3 trim2 trim1 trim0 vdd vss vbn | stage 1, level shift, RC pole, stage 2, trim switches |
 | nukar_bias | iref vdd vss vbn vbnc vbp vref | reference diode, vbn low-pass, vbp and vbnc, M1's replica giving vref |
