@@ -22,6 +22,7 @@ test: measure-tests signoff
 measure-tests:
 	python3 tools/headroom_devices.py --check
 	sh tests/run_measure_tests.sh
+	python3 tests/run_noise_shares_tests.py
 
 # device lists of the dc bench's headroom groups, typed out from cells/
 headroom-devices:
