@@ -6,14 +6,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test measure-tests signoff sweep-m1 clean
+.PHONY: sim test bar-tests measure-tests signoff sweep-m1 clean
 
 # the channel at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/nukar.toml channel --corner tt
 
 # what CI runs
-test: measure-tests signoff
+test: bar-tests measure-tests signoff
+
+# poly resistor bars in the cells, each at least 0.5 um
+bar-tests:
+	sh tests/run_bar_tests.sh
 
 # known-answer tests of the benches' figure code
 measure-tests:

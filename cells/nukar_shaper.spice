@@ -1,10 +1,10 @@
 * ============================================================================
 * nukar_shaper.spice  --  CR-RC2 shaper with static time-constant trim
 * ============================================================================
-* Trim code 8 is nominal. A trim bit at 0 shorts its segment, and the four
-* segments of each trimmed resistor carry 1.25, 2.5, 5 and 10 % of its
-* nominal value, so R1, R2, R4 and R5 move together and the stage-2 gain
-* R5/(R2+R4) stays at 2 on every code.
+* Trim code 8 is nominal. The code sets R4 and R5 together, so the stage-2
+* gain R5/(R2+R4) stays at 2 and the 4 fC gain holds over the code. R1 is not
+* trimmed, because with the charge loop's rise the pulse height follows
+* R1 C1 almost in proportion.
 *
 * OTA1 takes in itself as its reference, with no low-pass. A series resistor
 * on in would add its thermal noise current at the input like a second
@@ -15,10 +15,8 @@
 .subckt nukar_shaper in sum shout trim3 trim2 trim1 trim0 vdd vss vbn
 
 xota1   in    sum   v1     vdd  vss  vbn                          nukar_ota1
-xfb1    v1    sum   in     vrep  trim3  trim2  trim1  trim0
-+       trimb3  trimb2  trimb1  trimb0  vdd  vss                  nukar_shaper_feedback
-xpole   v1    pa    trim3  trim2  trim1  trim0
-+       trimb3  trimb2  trimb1  trimb0  vdd  vss                  nukar_shaper_pole
+xfb1    v1    sum   in     vrep  vdd  vss                         nukar_shaper_feedback
+xpole   v1    pa    vss                                           nukar_shaper_pole
 xst2    pa    inn   shout  vr2  vrep  trim3  trim2  trim1  trim0
 +       trimb3  trimb2  trimb1  trimb0  vdd  vss                  nukar_shaper_output
 xota2   vr2   inn   shout  vdd  vss  vbn                          nukar_ota2
@@ -39,29 +37,20 @@ cwout   shout  vss  30f
 * ----------------------------------------------------------------------------
 * Stage 1 feedback: R1 || C1 and the level shift of v1
 * ----------------------------------------------------------------------------
-.subckt nukar_shaper_feedback v1 sum in vrep trim3 trim2 trim1 trim0
-+ trimb3 trimb2 trimb1 trimb0 vdd vss
+.subckt nukar_shaper_feedback v1 sum in vrep vdd vss
 
-* R1, 315 kOhm nominal, level-shift tap a third from v1
-xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
-xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=178.21
-xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=30.65
-xr1s2  r1n3  r1n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=14.84
-xr1s1  r1n2  r1n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=6.94
-xr1s0  r1n1  sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.99
-xt1s3  r1n4  r1n3  trim3  trimb3  vdd  vss  nukar_trim_switch
-xt1s2  r1n3  r1n2  trim2  trimb2  vdd  vss  nukar_trim_switch
-xt1s1  r1n2  r1n1  trim1  trimb1  vdd  vss  nukar_trim_switch
-xt1s0  r1n1  sum   trim0  trimb0  vdd  vss  nukar_trim_switch
+* R1, 321 kOhm, level-shift tap a third from v1
+xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=106.52
+xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=214.05
 
-* C1, about 28 fF as two 55 fF gate capacitors in series
+* C1, about 30 fF as two 60 fF gate capacitors in series
 * The common node returns to vss through a diode-connected lvt device, because
 * an off device or a bare junction leaves it near threshold long after
 * power-up. The diode discharges it within microseconds and then leaves it
 * near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
-xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.85  l=2.85  ad=0.827  as=0.827  pd=6.28  ps=6.28
+xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.85  l=2.85  ad=0.827  as=0.827  pd=6.28  ps=6.28
+xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
 * The tap takes (V_in - V_GS)/R_a, and R_a equals the v1 side of R1, so v1
@@ -69,7 +58,7 @@ xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29 
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
 xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
-xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=104.41
+xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=106.52
 xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
 
@@ -91,69 +80,77 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * RC pole into stage 2
 * ----------------------------------------------------------------------------
 * With R4 behind it the pole is (R2 || R4) C2.
-.subckt nukar_shaper_pole a b trim3 trim2 trim1 trim0
-+ trimb3 trimb2 trimb1 trimb0 vdd vss
-xr     a     n4    vss  sky130_fd_pr__res_high_po   w=0.35  l=54.14
-xrs3   n4    n3    vss  sky130_fd_pr__res_high_po   w=0.35  l=5.16
-xrs2   n3    n2    vss  sky130_fd_pr__res_high_po   w=0.35  l=2.10
-xrs1   n2    n1    vss  sky130_fd_pr__res_high_po   w=0.35  l=0.57
-xrs0   n1    b     vss  sky130_fd_pr__res_high_po   w=0.35  l=-0.20
-xts3   n4    n3    trim3  trimb3  vdd  vss  nukar_trim_switch
-xts2   n3    n2    trim2  trimb2  vdd  vss  nukar_trim_switch
-xts1   n2    n1    trim1  trimb1  vdd  vss  nukar_trim_switch
-xts0   n1    b     trim0  trimb0  vdd  vss  nukar_trim_switch
+.subckt nukar_shaper_pole a b vss
+xr     a     b     vss  sky130_fd_pr__res_high_po   w=0.35  l=60.27
 xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.15  as=1.15  pd=8.48  ps=8.48
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------
 * Stage 2 network: inverting gain of 2 with the second pole R5 C5
 * ----------------------------------------------------------------------------
+* The trim segments of R4 and R5 sit at inn, where OTA2 holds the voltage
+* still, so the switches carry no signal swing. R4 alone takes the code for
+* R2 + R4, in steps of 2.5 to 20 % of R4 (1.25 to 10 % of R2 + R4), and the
+* pole (R2 || R4) C2 follows to within 1 %.
+*
+* Each switch is a PMOS with its gate on the bit, on while the bit is 0, and
+* sized to a third of its segment's resistance at tt (W times segment
+* resistance held constant), so every step keeps its binary weight and the
+* on-resistance left at any code is the same share of R4 and of R5.
+* Each switch has a dummy of its own size on the trimb line at its inn-side
+* node, whose channel appears when the switch's channel goes. The capacitance
+* at inn is then the same at every code. Without it the channel capacitance
+* of the on switches slows stage 2 by more than a whole segment's step.
 .subckt nukar_shaper_output pa inn shout vr2 vrep trim3 trim2 trim1 trim0
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* R4, 61 kOhm nominal
-xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=54.14
-xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.16
-xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=2.10
-xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=0.57
-xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=-0.20
-xt4s3  r4n4  r4n3  trim3  trimb3  vdd  vss  nukar_trim_switch
-xt4s2  r4n3  r4n2  trim2  trimb2  vdd  vss  nukar_trim_switch
-xt4s1  r4n2  r4n1  trim1  trimb1  vdd  vss  nukar_trim_switch
-xt4s0  r4n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
+* R4, 61 kOhm at code 8
+xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=48.02
+xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=11.28
+xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.15
+xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=2.09
+xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=0.56
+xt4s3  r4n4  trim3   r4n3  vdd  sky130_fd_pr__pfet_01v8  w=1.5    l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xt4s2  r4n3  trim2   r4n2  vdd  sky130_fd_pr__pfet_01v8  w=3      l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xt4s1  r4n2  trim1   r4n1  vdd  sky130_fd_pr__pfet_01v8  w=5.95   l=0.15  nf=1  ad=1.73   as=1.73   pd=12.5   ps=12.5
+xt4s0  r4n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=11.95  l=0.15  nf=2  ad=1.73   as=3.47   pd=12.5   ps=25.1
+xd4s3  r4n3  trimb3  r4n3  vdd  sky130_fd_pr__pfet_01v8  w=1.5    l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xd4s2  r4n2  trimb2  r4n2  vdd  sky130_fd_pr__pfet_01v8  w=3      l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xd4s1  r4n1  trimb1  r4n1  vdd  sky130_fd_pr__pfet_01v8  w=5.95   l=0.15  nf=1  ad=1.73   as=1.73   pd=12.5   ps=12.5
+xd4s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=11.95  l=0.15  nf=2  ad=1.73   as=3.47   pd=12.5   ps=25.1
 
-* R5, 246 kOhm nominal
-xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=221.26
-xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=23.73
-xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=11.38
-xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.21
-xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.12
-xt5s3  r5n4  r5n3  trim3  trimb3  vdd  vss  nukar_trim_switch
-xt5s2  r5n3  r5n2  trim2  trimb2  vdd  vss  nukar_trim_switch
-xt5s1  r5n2  r5n1  trim1  trimb1  vdd  vss  nukar_trim_switch
-xt5s0  r5n1  inn   trim0  trimb0  vdd  vss  nukar_trim_switch
+* R5, 259 kOhm at code 8, segments of 1.25 to 10 %
+xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=233.71
+xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=25.11
+xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=12.07
+xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.55
+xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.29
+xt5s3  r5n4  trim3   r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.7    l=0.15  nf=1  ad=0.203  as=0.203  pd=1.98   ps=1.98
+xt5s2  r5n3  trim2   r5n2  vdd  sky130_fd_pr__pfet_01v8  w=1.4    l=0.15  nf=1  ad=0.406  as=0.406  pd=3.38   ps=3.38
+xt5s1  r5n2  trim1   r5n1  vdd  sky130_fd_pr__pfet_01v8  w=2.8    l=0.15  nf=1  ad=0.812  as=0.812  pd=6.18   ps=6.18
+xt5s0  r5n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=5.6    l=0.15  nf=1  ad=1.62   as=1.62   pd=11.8   ps=11.8
+xd5s3  r5n3  trimb3  r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.7    l=0.15  nf=1  ad=0.203  as=0.203  pd=1.98   ps=1.98
+xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=1.4    l=0.15  nf=1  ad=0.406  as=0.406  pd=3.38   ps=3.38
+xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=2.8    l=0.15  nf=1  ad=0.812  as=0.812  pd=6.18   ps=6.18
+xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=5.6    l=0.15  nf=1  ad=1.62   as=1.62   pd=11.8   ps=11.8
 
-* C5, about 48 fF as two 96 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.60  l=3.60  ad=1.04  as=1.04  pd=7.78  ps=7.78
-xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* C5, about 70 fF as two 140 fF gate capacitors in series, common node as in C1
+xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.14  l=4.14  ad=1.2    as=1.2    pd=8.86  ps=8.86
+xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.14  l=4.14  ad=1.2    as=1.2    pd=8.86  ps=8.86
+xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd to the replica of v1's rest
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2407.95
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=661.49
+* The divider puts shout's rest about 0.4 V below vdd, which OTA2's load and
+* its cascode need for their saturation at ss 70 C.
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2575.0
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=494.0
 xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
 
 .ends nukar_shaper_output
 
 * ----------------------------------------------------------------------------
-* Trim switch and inverter
+* Trim inverter
 * ----------------------------------------------------------------------------
-* The switch shorts its segment while the bit is 0.
-.subckt nukar_trim_switch a b bit bitb vdd vss
-xn  a  bitb  b  vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xp  a  bit   b  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-.ends nukar_trim_switch
-
 .subckt nukar_trim_inverter a y vdd vss
 xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
