@@ -39,17 +39,19 @@ cwout   shout  vss  30f
 * ----------------------------------------------------------------------------
 .subckt nukar_shaper_feedback v1 sum in vrep vdd vss
 
-* R1, 321 kOhm, level-shift tap a third from v1
-xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=106.52
-xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=214.05
+* R1, 319 kOhm, level-shift tap at 0.42 of it from v1
+* The tap sits past a third so that it follows less of v1's swing and carries
+* less current, which keeps xmlo out of triode at the 20 fC peak at ff 70 C.
+xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=133.87
+xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=185.24
 
 * C1, about 30 fF as two 60 fF gate capacitors in series
 * The common node returns to vss through a diode-connected lvt device, because
 * an off device or a bare junction leaves it near threshold long after
 * power-up. The diode discharges it within microseconds and then leaves it
 * near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.85  l=2.85  ad=0.827  as=0.827  pd=6.28  ps=6.28
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.85  l=2.85  ad=0.827  as=0.827  pd=6.28  ps=6.28
+xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.83  l=2.83  ad=0.821  as=0.821  pd=6.24  ps=6.24
+xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.83  l=2.83  ad=0.821  as=0.821  pd=6.24  ps=6.24
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
@@ -58,13 +60,15 @@ xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.2
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
 xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
-xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=106.52
-xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
-xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   nf=2  ad=1.74   as=1.74   pd=12.9  ps=12.9
+xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=133.87
+* xmld and xmlo are wide for a low saturation voltage, because at ff 70 C
+* only about 0.3 V lies between vdd and in.
+xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=2   nf=16 ad=9.28   as=10.4   pd=68.6  ps=77.2
+xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=2   nf=16 ad=9.28   as=10.4   pd=68.6  ps=77.2
 
 * replica of v1's rest for stage 2, half the tap current
 * Same length as xmls. Its width allows for the reference divider's 0.25 uA.
-xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2         ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=2   nf=8  ad=4.64   as=5.8    pd=34.3  ps=42.9
 xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
 
 * DC sink at v1 for the tap and stage-2 currents
@@ -90,60 +94,63 @@ xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.1
 * ----------------------------------------------------------------------------
 * The trim segments of R4 and R5 sit at inn, where OTA2 holds the voltage
 * still, so the switches carry no signal swing. R4 alone takes the code for
-* R2 + R4, in steps of 2.5 to 20 % of R4 (1.25 to 10 % of R2 + R4), and the
-* pole (R2 || R4) C2 follows to within 1 %.
+* R2 + R4, and the pole (R2 || R4) C2 follows it to within 1 %.
 *
-* Each switch is a PMOS with its gate on the bit, on while the bit is 0, and
-* sized to a third of its segment's resistance at tt (W times segment
-* resistance held constant), so every step keeps its binary weight and the
-* on-resistance left at any code is the same share of R4 and of R5.
+* Each switch is a PMOS with its gate on the bit, on while the bit is 0,
+* built of 0.42 um fingers in proportion to its segment's conductance. Its
+* on-resistance is then about 0.6 of its segment's at tt, every step keeps
+* its binary weight, and what the switches leave is nearly the same share of
+* R4 and of R5 at every code and corner. A step is about 1 % of the stage-2
+* time constants, so the segments are 1.7 to 13.5 % of R5 and 3.4 to 27.5 %
+* of R4. R4's segments are 2 % above an exact match to R5's, which holds the
+* 4 fC gain over the code against the drift of the pulse shape. The switches
+* are kept small because capacitance on inn lowers stage 2's feedback factor.
 * Each switch has a dummy of its own size on the trimb line at its inn-side
-* node, whose channel appears when the switch's channel goes. The capacitance
-* at inn is then the same at every code. Without it the channel capacitance
-* of the on switches slows stage 2 by more than a whole segment's step.
+* node, whose channel appears when the switch's channel goes, so the
+* capacitance at inn is the same at every code.
 .subckt nukar_shaper_output pa inn shout vr2 vrep trim3 trim2 trim1 trim0
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* R4, 61 kOhm at code 8
-xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=48.02
-xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=11.28
-xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.15
-xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=2.09
-xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=0.56
-xt4s3  r4n4  trim3   r4n3  vdd  sky130_fd_pr__pfet_01v8  w=1.5    l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
-xt4s2  r4n3  trim2   r4n2  vdd  sky130_fd_pr__pfet_01v8  w=3      l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
-xt4s1  r4n2  trim1   r4n1  vdd  sky130_fd_pr__pfet_01v8  w=5.95   l=0.15  nf=1  ad=1.73   as=1.73   pd=12.5   ps=12.5
-xt4s0  r4n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=11.95  l=0.15  nf=2  ad=1.73   as=3.47   pd=12.5   ps=25.1
-xd4s3  r4n3  trimb3  r4n3  vdd  sky130_fd_pr__pfet_01v8  w=1.5    l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
-xd4s2  r4n2  trimb2  r4n2  vdd  sky130_fd_pr__pfet_01v8  w=3      l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
-xd4s1  r4n1  trimb1  r4n1  vdd  sky130_fd_pr__pfet_01v8  w=5.95   l=0.15  nf=1  ad=1.73   as=1.73   pd=12.5   ps=12.5
-xd4s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=11.95  l=0.15  nf=2  ad=1.73   as=3.47   pd=12.5   ps=25.1
+* R4, 61 kOhm at code 8 with its switches
+xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=43.40
+xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.90
+xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.46
+xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=3.25
+xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=1.14
+xt4s3  r4n4  trim3   r4n3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
+xt4s2  r4n3  trim2   r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
+xt4s1  r4n2  trim1   r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
+xt4s0  r4n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=16  ad=0.974  as=1.096  pd=11.36  ps=12.78
+xd4s3  r4n3  trimb3  r4n3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
+xd4s2  r4n2  trimb2  r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
+xd4s1  r4n1  trimb1  r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
+xd4s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=16  ad=0.974  as=1.096  pd=11.36  ps=12.78
 
-* R5, 259 kOhm at code 8, segments of 1.25 to 10 %
-xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=233.71
-xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=25.11
-xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=12.07
-xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=5.55
-xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=2.29
-xt5s3  r5n4  trim3   r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.7    l=0.15  nf=1  ad=0.203  as=0.203  pd=1.98   ps=1.98
-xt5s2  r5n3  trim2   r5n2  vdd  sky130_fd_pr__pfet_01v8  w=1.4    l=0.15  nf=1  ad=0.406  as=0.406  pd=3.38   ps=3.38
-xt5s1  r5n2  trim1   r5n1  vdd  sky130_fd_pr__pfet_01v8  w=2.8    l=0.15  nf=1  ad=0.812  as=0.812  pd=6.18   ps=6.18
-xt5s0  r5n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=5.6    l=0.15  nf=1  ad=1.62   as=1.62   pd=11.8   ps=11.8
-xd5s3  r5n3  trimb3  r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.7    l=0.15  nf=1  ad=0.203  as=0.203  pd=1.98   ps=1.98
-xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=1.4    l=0.15  nf=1  ad=0.406  as=0.406  pd=3.38   ps=3.38
-xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=2.8    l=0.15  nf=1  ad=0.812  as=0.812  pd=6.18   ps=6.18
-xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=5.6    l=0.15  nf=1  ad=1.62   as=1.62   pd=11.8   ps=11.8
+* R5, 255 kOhm at code 8 with its switches
+xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=220.53
+xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=33.60
+xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=16.32
+xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.67
+xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=3.35
+xt5s3  r5n4  trim3   r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.122  as=0.122  pd=1.42   ps=1.42
+xt5s2  r5n3  trim2   r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
+xt5s1  r5n2  trim1   r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
+xt5s0  r5n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
+xd5s3  r5n3  trimb3  r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.122  as=0.122  pd=1.42   ps=1.42
+xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
+xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
+xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 
 * C5, about 70 fF as two 140 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.14  l=4.14  ad=1.2    as=1.2    pd=8.86  ps=8.86
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.14  l=4.14  ad=1.2    as=1.2    pd=8.86  ps=8.86
+xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.11  l=4.11  ad=1.19   as=1.19   pd=8.8   ps=8.8
+xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.11  l=4.11  ad=1.19   as=1.19   pd=8.8   ps=8.8
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd to the replica of v1's rest
 * The divider puts shout's rest about 0.4 V below vdd, which OTA2's load and
 * its cascode need for their saturation at ss 70 C.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2575.0
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=494.0
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2779
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=290
 xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
 
 .ends nukar_shaper_output
