@@ -28,19 +28,19 @@ xm4  out  vbc  d2   vss sky130_fd_pr__nfet_01v8_lvt w=84   l=1    nf=14 ad=12.18
 xm5  tail ctl  vss  vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ wide, so tail clears it at ss 0 C
 
 * load
-* Fingers of 20 um keep xm6 and xm7 near weak inversion, so both stay
+* Fingers of 30 um keep xm6 and xm7 near weak inversion, so both stay
 * 100 mV above saturation with shout's rest about 0.4 V below vdd.
-xm6  pout vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=280  l=1    nf=14 ad=40.6   as=46.4   pd=284.1  ps=324.6   $ 32 uA, long for output resistance
-xm7  out  vbpc pout vdd sky130_fd_pr__pfet_01v8     w=280  l=1    nf=14 ad=40.6   as=46.4   pd=284.1  ps=324.6   $ matches xm6
-xm8  p1   vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=40   l=1    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16   $ 4.6 uA, 2 fingers of xm6
-xm9  ctl  vbpc p1   vdd sky130_fd_pr__pfet_01v8     w=40   l=1    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16   $ 2 fingers of xm7
+xm6  pout vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=420  l=1    nf=14 ad=60.9   as=69.6   pd=424.1  ps=484.6   $ 32 uA, long for output resistance
+xm7  out  vbpc pout vdd sky130_fd_pr__pfet_01v8     w=420  l=1    nf=14 ad=60.9   as=69.6   pd=424.1  ps=484.6   $ matches xm6
+xm8  p1   vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=60   l=1    nf=2  ad=8.7    as=17.4   pd=60.58  ps=121.2   $ 4.6 uA, 2 fingers of xm6
+xm9  ctl  vbpc p1   vdd sky130_fd_pr__pfet_01v8     w=60   l=1    nf=2  ad=8.7    as=17.4   pd=60.58  ps=121.2   $ 2 fingers of xm7
 
 * bias
 xm10 vbp  vbn  vss  vss sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 2.3 uA, half the reference width
-xm11 vbpx vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=20   l=1    nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ one finger of xm6
-xm12 vbp  vbpc vbpx vdd sky130_fd_pr__pfet_01v8     w=20   l=1    nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ one finger of xm7
+xm11 vbpx vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=1    nf=1  ad=8.7    as=8.7    pd=60.58  ps=60.58   $ one finger of xm6
+xm12 vbp  vbpc vbpx vdd sky130_fd_pr__pfet_01v8     w=30   l=1    nf=1  ad=8.7    as=8.7    pd=60.58  ps=60.58   $ one finger of xm7
 xm13 vbpc vbn  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 1 uA
-xm14 vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak diode sets xm6 vsd
-xm15 vbc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 0.9 uA
+xm14 vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1.75 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak diode sets xm6 vsd
+xm15 vbc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=1    nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 0.9 uA
 xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
 .ends nukar_ota2

@@ -39,11 +39,12 @@ cwout   shout  vss  30f
 * ----------------------------------------------------------------------------
 .subckt nukar_shaper_feedback v1 sum in vrep vdd vss
 
-* R1, 319 kOhm, level-shift tap at 0.42 of it from v1
+* R1, 319 kOhm, level-shift tap at 0.38 of it from v1
 * The tap sits past a third so that it follows less of v1's swing and carries
 * less current, which keeps xmlo out of triode at the 20 fC peak at ff 70 C.
-xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=133.87
-xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=185.24
+* A tap further on would leave v1 too low for xc1v's overdrive at ss 0 C.
+xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.03
+xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=198.08
 
 * C1, about 30 fF as two 60 fF gate capacitors in series
 * The common node returns to vss through a diode-connected lvt device, because
@@ -60,21 +61,23 @@ xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.2
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
 xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
-xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=133.87
+xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.03
 * xmld and xmlo are wide for a low saturation voltage, because at ff 70 C
 * only about 0.3 V lies between vdd and in.
-xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=2   nf=16 ad=9.28   as=10.4   pd=68.6  ps=77.2
-xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=2   nf=16 ad=9.28   as=10.4   pd=68.6  ps=77.2
+xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad=13.9   as=15.1   pd=103   ps=112
+xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad=13.9   as=15.1   pd=103   ps=112
 
 * replica of v1's rest for stage 2, half the tap current
 * Same length as xmls. Its width allows for the reference divider's 0.25 uA.
-xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=2   nf=8  ad=4.64   as=5.8    pd=34.3  ps=42.9
+xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48    l=2   nf=12 ad=6.96   as=8.12   pd=51.5  ps=60.1
 xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
-* taken back out of v1 here rather than through the amplifier.
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6.8       ad=0.29   as=0.29   pd=2.58  ps=2.58
+* taken back out of v1 here rather than through the amplifier. xmsk is longer
+* than a 2:1 copy of xmrd, because xmlr at its larger V_SD carries a little
+* more than half the tap current, and the balance sets OTA1's offset.
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=7.6       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 
@@ -126,12 +129,12 @@ xd4s2  r4n2  trimb2  r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   
 xd4s1  r4n1  trimb1  r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 xd4s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=16  ad=0.974  as=1.096  pd=11.36  ps=12.78
 
-* R5, 255 kOhm at code 8 with its switches
-xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=220.53
-xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=33.60
-xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=16.32
-xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.67
-xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=3.35
+* R5, 246 kOhm at code 8 with its switches
+xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=212.78
+xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=32.39
+xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.71
+xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.37
+xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=3.20
 xt5s3  r5n4  trim3   r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.122  as=0.122  pd=1.42   ps=1.42
 xt5s2  r5n3  trim2   r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
 xt5s1  r5n2  trim1   r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
@@ -142,15 +145,15 @@ xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   
 xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 
 * C5, about 70 fF as two 140 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.11  l=4.11  ad=1.19   as=1.19   pd=8.8   ps=8.8
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.11  l=4.11  ad=1.19   as=1.19   pd=8.8   ps=8.8
+xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.07  l=4.07  ad=1.18   as=1.18   pd=8.72  ps=8.72
+xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.07  l=4.07  ad=1.18   as=1.18   pd=8.72  ps=8.72
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd to the replica of v1's rest
 * The divider puts shout's rest about 0.4 V below vdd, which OTA2's load and
 * its cascode need for their saturation at ss 70 C.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2779
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=290
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2754
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=315
 xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
 
 .ends nukar_shaper_output
