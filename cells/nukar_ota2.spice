@@ -28,8 +28,8 @@ xm4  out  vbc  d2   vss sky130_fd_pr__nfet_01v8_lvt w=84   l=1    nf=14 ad=12.18
 xm5  tail ctl  vss  vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ wide, so tail clears it at ss 0 C
 
 * load
-* Fingers of 30 um keep xm6 and xm7 near weak inversion, so both stay
-* 100 mV above saturation with shout's rest about 0.4 V below vdd.
+* Fingers of 30 um keep xm6 and xm7 near weak inversion for the least
+* saturation voltage between vdd and shout's rest.
 xm6  pout vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=420  l=1    nf=14 ad=60.9   as=69.6   pd=424.1  ps=484.6   $ 32 uA, long for output resistance
 xm7  out  vbpc pout vdd sky130_fd_pr__pfet_01v8     w=420  l=1    nf=14 ad=60.9   as=69.6   pd=424.1  ps=484.6   $ matches xm6
 xm8  p1   vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=60   l=1    nf=2  ad=8.7    as=17.4   pd=60.58  ps=121.2   $ 4.6 uA, 2 fingers of xm6

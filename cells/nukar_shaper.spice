@@ -74,10 +74,8 @@ xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
-* taken back out of v1 here rather than through the amplifier. xmsk is longer
-* than a 2:1 copy of xmrd, because xmlr at its larger V_SD carries a little
-* more than half the tap current, and the balance sets OTA1's offset.
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=7.6       ad=0.29   as=0.29   pd=2.58  ps=2.58
+* taken back out of v1 here rather than through the amplifier.
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6.8       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 
@@ -129,12 +127,12 @@ xd4s2  r4n2  trimb2  r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   
 xd4s1  r4n1  trimb1  r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 xd4s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=16  ad=0.974  as=1.096  pd=11.36  ps=12.78
 
-* R5, 246 kOhm at code 8 with its switches
-xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=212.78
-xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=32.39
-xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.71
-xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.37
-xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=3.20
+* R5, 242 kOhm at code 8 with its switches
+xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=209.47
+xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=31.87
+xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.45
+xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.24
+xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=3.14
 xt5s3  r5n4  trim3   r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.122  as=0.122  pd=1.42   ps=1.42
 xt5s2  r5n3  trim2   r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
 xt5s1  r5n2  trim1   r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
@@ -144,16 +142,19 @@ xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   
 xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
 xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 
-* C5, about 70 fF as two 140 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.07  l=4.07  ad=1.18   as=1.18   pd=8.72  ps=8.72
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.07  l=4.07  ad=1.18   as=1.18   pd=8.72  ps=8.72
+* C5, about 60 fF as two 120 fF gate capacitors in series, common node as in C1
+xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.99  l=3.99  ad=1.16   as=1.16   pd=8.56  ps=8.56
+xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.99  l=3.99  ad=1.16   as=1.16   pd=8.56  ps=8.56
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* reference, a filtered divider from vdd to the replica of v1's rest
-* The divider puts shout's rest about 0.4 V below vdd, which OTA2's load and
-* its cascode need for their saturation at ss 70 C.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=2754
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=315
+* reference, a filtered divider from vdd and the replica of v1's rest to vss
+* vr2 takes half of vrep, so shout's rest falls as v1 rises with temperature.
+* That gives OTA2's load more room at ss 70 C while shout stays high enough
+* at ss 0 C for the pipeline cell's switch, whose on-resistance peaks between
+* 1.0 and 1.2 V there and bends the transfer of a lower-resting shout.
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=730
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=525
+xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=1878
 xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
 
 .ends nukar_shaper_output
