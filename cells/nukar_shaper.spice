@@ -68,7 +68,7 @@ xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad
 xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad=13.9   as=15.1   pd=103   ps=112
 
 * replica of v1's rest for stage 2, half the tap current
-* Same length as xmls. Its width allows for the reference divider's 0.25 uA.
+* Same length as xmls. Its width allows for the reference divider's current.
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48    l=2   nf=12 ad=6.96   as=8.12   pd=51.5  ps=60.1
 xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
 
