@@ -34,15 +34,14 @@ set headroom_devices = (
 + m.xshaper.xota1.xm15.msky130_fd_pr__pfet_01v8
 + m.xshaper.xota1.xm16.msky130_fd_pr__pfet_01v8
 + m.xshaper.xota1.xm17.msky130_fd_pr__nfet_01v8
-+ m.xshaper.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2a.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2b.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2c.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2d.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2e.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2f.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm2g.msky130_fd_pr__nfet_01v8_lvt
-+ m.xshaper.xota2.xm3.msky130_fd_pr__nfet_01v8_lvt
++ m.xshaper.xota2.xm1.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2a.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2b.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2c.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2d.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2e.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2f.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota2.xm2g.msky130_fd_pr__nfet_01v8
 + m.xshaper.xota2.xm4.msky130_fd_pr__nfet_01v8_lvt
 + m.xshaper.xota2.xm5.msky130_fd_pr__nfet_01v8
 + m.xshaper.xota2.xm6.msky130_fd_pr__pfet_01v8
@@ -85,6 +84,6 @@ set headroom_devices = (
 + m.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt
 + m.xbias.xnr.msky130_fd_pr__nfet_01v8
 + )
-compose headroom_group values 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 4 4 4 4 4 4 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
+compose headroom_group values 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 4 4 4 4 4 4 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
 let headroom_groups = 6
 .endc
