@@ -10,6 +10,7 @@
 .param ileak = 0
 .param qsig  = 4f
 .param tsig  = 1u
+.param sensor_cap = 3p
 .param signal_ac = 0
 .param code3 = 1  code2 = 0  code1 = 0  code0 = 0
 
@@ -34,7 +35,7 @@ rcode1  code1_source  trim1  1k
 rcode0  code0_source  trim0  1k
 
 * sensor
-csensor  in  0   3p
+csensor  in  0   {sensor_cap}
 ileak    0   in  {ileak}
 isignal  0   in  pwl(0 0 {tsig} 0 {tsig+0.5n} {qsig/5n} {tsig+5n} {qsig/5n} {tsig+5.5n} 0) ac {signal_ac}
 

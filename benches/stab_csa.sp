@@ -19,6 +19,6 @@ ac dec 40 1k 10g
 .endc
 .include benches/measure/loop.ctl
 .control
-print pm_deg
+print pm_deg loop_3mhz_db
 .endc
 .end

@@ -20,7 +20,7 @@ for deck in tests/cases/measure_*.sp; do
   log=$(mktemp)
   ngspice -b "$deck" > "$log" 2>&1
   if grep -q '^\* expect error' "$deck"; then
-    if grep -q 'Error' "$log" && ! grep -Eq '^[a-z_]+ = [-0-9.]' "$log"; then
+    if grep -q 'Error' "$log" && ! grep -Eq '^[a-z_][a-z0-9_]* = [-0-9.]' "$log"; then
       verdict=pass
     else
       verdict=fail
@@ -31,7 +31,7 @@ for deck in tests/cases/measure_*.sp; do
         if ($1 == "*" && $2 == "expect") { count[$3]++; want[$3, count[$3]] = $4; tol[$3, count[$3]] = $5; total++ }
         next
       }
-      /^[a-z_]+ = [-+0-9.eE]+$/ {
+      /^[a-z_][a-z0-9_]* = [-+0-9.eE]+$/ {
         name = $1; seen[name]++
         if ((name, seen[name]) in want) {
           diff = $3 - want[name, seen[name]]; if (diff < 0) diff = -diff

@@ -3,6 +3,7 @@ measure test: two-pole loop with a known phase margin
 * measure_loop.sp  --  gain 1000, poles at 1 kHz and 2 MHz, margin 65.6 deg
 * ============================================================================
 * expect pm_deg 65.59 0.3
+* expect loop_3mhz_db -14.66 0.05
 
 .include benches/nukar_loop_probe.spice
 
@@ -20,6 +21,6 @@ ac dec 40 1k 10g
 .endc
 .include benches/measure/loop.ctl
 .control
-print pm_deg
+print pm_deg loop_3mhz_db
 .endc
 .end
