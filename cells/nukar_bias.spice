@@ -25,8 +25,8 @@ xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         a
 * fold sink mirror diode, half a unit at 2.4 uA with 38 times the degeneration
 xmq   nd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 xmm   nd    nd    dd    vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrd1  dd    dm    vss   sky130_fd_pr__res_high_po   w=0.35  l=59.26
-xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=59.26
+xrd1  dd    dm    vss   sky130_fd_pr__res_high_po   w=0.35  l=71.1
+xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=71.1
 
 * bias filters, about 80 kHz
 xrgn  nd    vbs   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
