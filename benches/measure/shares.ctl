@@ -4,9 +4,10 @@
 * Run in the integrated noise plot. Every noise source of the channel has one
 * total there (a transistor, a resistor head or body, a plain resistor), and
 * their squares add up to onoise_total squared. The names are read back from
-* a listing because ngspice cannot list its vectors into a variable. A block
-* is matched by its instance path, so a device added or renamed inside it is
-* still counted. Sources that no group matches are missing from share_sum_pct.
+* a listing by sed, because ngspice cannot list its vectors into a variable,
+* and the listing is removed afterwards. A block is matched by its instance
+* path, so a device added or renamed inside it is still counted. Sources that
+* no group matches are missing from share_sum_pct.
 
 .control
 print all > noise_sources.txt
@@ -20,6 +21,7 @@ let bias_power    = 0
 let leakage_power = 0
 let bench_power   = 0
 
+* one name a source, without its thermal, flicker and terminal parts
 foreach source `sed -n -e '/^onoise_total[._]/!d' -e '/_thermal /d' -e '/_1overf /d' -e '/\.msky130[^ .]*\.[^ ]* = /d' -e 's/ = .*//p' noise_sources.txt`
   let power = ({$source}/onoise_total)^2*100
   strstr found "$source" ".xchannel.xfront."
