@@ -25,8 +25,8 @@ xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         a
 * fold sink mirror diode, half a unit at 2.4 uA with 38 times the degeneration
 xmq   nd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 xmm   nd    nd    dd    vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrd1  dd    dm    vss   sky130_fd_pr__res_high_po   w=0.35  l=71.1
-xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=71.1
+xrd1  dd    dm    vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
 
 * bias filters, about 80 kHz
 xrgn  nd    vbs   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
@@ -36,10 +36,10 @@ xcgp  vss   vbp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  a
 xrgc  vbncd vbnc  vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
-* M1 replica, 3 of M1's fingers at M1's current density
+* M1 replica, 2 of M1's fingers at M1's current density
 * The sink takes 0.27 uA more than the replica carries, which is what the
 * feedback replica draws from vref.
-xmr   vref  vref  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=15   l=0.65 nf=3  ad=2.25  as=2.25  pd=16.4  ps=16.4
-xnr   vref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.76 l=2          ad=0.22  as=0.22  pd=2.1   ps=2.1
+xmr   vref  vref  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.65 nf=2  ad=2.17  as=2.17  pd=15.9  ps=15.9
+xnr   vref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.53 l=2          ad=0.154 as=0.154 pd=1.64  ps=1.64
 
 .ends nukar_bias

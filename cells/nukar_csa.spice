@@ -18,27 +18,27 @@ xm1   fold  in    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=600  l=0.65 nf=120 a
 * fold sink, 38 times the mirror diode in nukar_bias (91 uA)
 * Source degeneration cuts the sink's noise current well below M1's, since an
 * undegenerated mirror at this current would dominate ENC. The bars drop about
-* 0.34 V, as much as the sink's room at ss 0 C allows.
+* 0.36 V, as much as the sink's room at ss 0 C allows.
 xmn   fold  vbs   sn    vss  sky130_fd_pr__nfet_01v8      w=38   l=2    nf=19  ad=5.9   as=5.9   pd=46.7  ps=46.7
-xrs1  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs2  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs3  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs4  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs5  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs6  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs7  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs8  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs9  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs10 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs11 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs12 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs13 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs14 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs15 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs16 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs17 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs18 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
-xrs19 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=71.1
+xrs1  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs2  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs3  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs4  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs5  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs6  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs7  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs8  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs9  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs10 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs11 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs12 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs13 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs14 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs15 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs16 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs17 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs18 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
+xrs19 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 
 * NMOS cascode, 8.4 uA
 * M1's drain puts about half a picofarad on fold. At the first cut's 3 uA the
