@@ -12,19 +12,19 @@
 
 # input device and fold branch
 set m1_w       5.0
-set m1_l       0.6
-set m1_nf      30
+set m1_l       0.65
+set m1_nf      120
 set mn_w       2.0
 set mn_l       2.0
-set mn_nf      14
-set rs_l       59.26
-set rs_count   14
+set mn_nf      19
+set rs_l       75
+set rs_count   19
 set mc_w       2.0
 set mc_l       0.5
-set mc_nf      2
+set mc_nf      6
 set mp_w       8.0
 set mp_l       4.0
-set mp_nf      6
+set mp_nf      18
 
 # feedback device, its replica and the pole-zero copies
 set mf_w       0.84
