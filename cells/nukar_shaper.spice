@@ -46,13 +46,13 @@ cwout   shout  vss  30f
 xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.03
 xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=198.08
 
-* C1, about 30 fF as two 60 fF gate capacitors in series
+* C1, about 32 fF as two 64 fF gate capacitors in series
 * The common node returns to vss through a diode-connected lvt device, because
 * an off device or a bare junction leaves it near threshold long after
 * power-up. The diode discharges it within microseconds and then leaves it
 * near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.83  l=2.83  ad=0.821  as=0.821  pd=6.24  ps=6.24
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.83  l=2.83  ad=0.821  as=0.821  pd=6.24  ps=6.24
+xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.93  l=2.93  ad=0.850  as=0.850  pd=6.44  ps=6.44
+xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.93  l=2.93  ad=0.850  as=0.850  pd=6.44  ps=6.44
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
