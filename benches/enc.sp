@@ -3,8 +3,8 @@ nukar enc: equivalent noise charge at 100 nA leakage
 * enc.sp  --  .noise of the whole channel over the 4 fC gain
 * ============================================================================
 * Keep the default solver, because KLU breaks .noise. The poly resistors must
-* make noise, so R1's share of the output noise is printed as well, beside
-* each block's share of the output noise power.
+* make noise, so R1's share of the output noise is printed as well. Each
+* block's share of the output noise power comes from the bench's post script.
 
 .include benches/nukar_testbench.spice
 .include cells/nukar_front.spice
@@ -31,10 +31,8 @@ setplot $noise_plot
 let enc_e = onoise_total/($gain_mv*1e-3/4e-15)/1.602176634e-19
 let r1_noise_uv = onoise_total_r.xchannel.xshaper.xfb1.xr1f.rbody*1e6
 print enc_e r1_noise_uv
-.endc
-.include benches/measure/shares.ctl
-.control
-print share_csa_pct share_feedback_pct share_ota1_pct share_shaper_pct share_ota2_pct
-print share_leakage_pct share_bias_pct share_bench_pct share_sum_pct
+
+* every source's integrated noise, split into blocks by benches/noise_shares.py
+print all > noise_sources.txt
 .endc
 .end
