@@ -39,20 +39,21 @@ cwout   shout  vss  30f
 * ----------------------------------------------------------------------------
 .subckt nukar_shaper_feedback v1 sum in vrep vdd vss
 
-* R1, 319 kOhm, level-shift tap at 0.38 of it from v1
-* The tap sits past a third so that it follows less of v1's swing and carries
-* less current, which keeps xmlo out of triode at the 20 fC peak at ff 70 C.
-* A tap further on would leave v1 too low for xc1v's overdrive at ss 0 C.
-xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.03
-xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=198.08
+* R1, 319 kOhm, level-shift tap at 0.62 of it from v1
+* The tap rests near in, and only V_SG(M1) lies above it at ff 70 C, so it is
+* placed where it follows little of v1's swing. xmls and xmrd are long enough
+* that v1 keeps its rest with the smaller tap current. The tap's noise reaches
+* v1 with R1's v1 side, so a tap further on costs ENC.
+xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
+xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
 
-* C1, about 32 fF as two 64 fF gate capacitors in series
+* C1, about 34 fF as two 67 fF gate capacitors in series
 * The common node returns to vss through a diode-connected lvt device, because
 * an off device or a bare junction leaves it near threshold long after
 * power-up. The diode discharges it within microseconds and then leaves it
 * near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.93  l=2.93  ad=0.850  as=0.850  pd=6.44  ps=6.44
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.93  l=2.93  ad=0.850  as=0.850  pd=6.44  ps=6.44
+xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=3.00  ad=0.870  as=0.870  pd=6.58  ps=6.58
+xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=3.00  ad=0.870  as=0.870  pd=6.58  ps=6.58
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
@@ -60,22 +61,28 @@ xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.2
 * rests at one V_GS of xmls. That tracks the threshold of the C1 devices.
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
-xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=8         ad=0.29   as=0.29   pd=2.58  ps=2.58
-xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.03
+xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=13.0        ad=0.29   as=0.29   pd=2.58  ps=2.58
+xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
 * xmld and xmlo are wide for a low saturation voltage, because at ff 70 C
 * only about 0.3 V lies between vdd and in.
 xmld   lsd   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad=13.9   as=15.1   pd=103   ps=112
-xmlo   tap   lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad=13.9   as=15.1   pd=103   ps=112
+xmlo   tap   lsf   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad=13.9   as=15.1   pd=103   ps=112
+
+* xmlo's gate through a low-pass, about 80 kHz
+* The tap current reaches v1 through the whole of R1's v1 side, so the noise
+* of xmls, xra and xmld is filtered off before xmlo copies it.
+xrlf   lsd   lsf   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
+xclf   vss   lsf   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 
 * replica of v1's rest for stage 2, half the tap current
 * Same length as xmls. Its width allows for the reference divider's current.
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48    l=2   nf=12 ad=6.96   as=8.12   pd=51.5  ps=60.1
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=8         ad=0.171  as=0.171  pd=1.76  ps=1.76
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=13.0        ad=0.171  as=0.171  pd=1.76  ps=1.76
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
 * taken back out of v1 here rather than through the amplifier.
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=6.8       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=11.1       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 
