@@ -110,7 +110,7 @@ xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.1
 * its binary weight, and what the switches leave is nearly the same share of
 * R4 and of R5 at every code and corner. A step is about 1 % of the stage-2
 * time constants, so the segments are 1.7 to 13.5 % of R5 and 3.4 to 27.5 %
-* of R4. R4's segments are 2 % above an exact match to R5's, which holds the
+* of R4. R4's segments are 3 % below an exact match to R5's, which holds the
 * 4 fC gain over the code against the drift of the pulse shape. The switches
 * are kept small because capacitance on inn lowers stage 2's feedback factor.
 * Each switch has a dummy of its own size on the trimb line at its inn-side
@@ -121,10 +121,10 @@ xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.1
 
 * R4, 61 kOhm at code 8 with its switches
 xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=43.40
-xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.90
-xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.46
-xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=3.25
-xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=1.14
+xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.10
+xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.09
+xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=3.09
+xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=1.08
 xt4s3  r4n4  trim3   r4n3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
 xt4s2  r4n3  trim2   r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
 xt4s1  r4n2  trim1   r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10

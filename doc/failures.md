@@ -37,3 +37,23 @@ With R5 = 380 kOhm and C5 = 15 fF, the loop of OTA2 had 45 degrees of phase marg
 ## 9. Replica of v1's rest off by 75 mV at ss 0 C
 
 The replica that sets stage 2's reference carried a quarter of the tap current plus the reference divider's 0.5 uA, at a different length from the level-shift device. Its current density, and so its V_GS, moved against v1's rest across the corners. At ss 0 C shout rested 0.13 V below vdd, OTA2 left its high-gain region at 0 nA, and the gain moved by 11.8 % with leakage while INL reached 1.2 %. The replica now carries half the tap current at the same length as the level-shift device, and the divider is 3 MOhm, which keeps shout between 0.24 and 0.38 V below vdd at every corner.
+
+## 10. Bias generator slow to start at ss 0 C
+
+The first start-up device of the constant-gm generator (nfet_01v8, W/L = 0.42/4, source at vbg) was nearly off at ss 0 C, where the bench diode's V_GS barely clears its threshold. The generator took about 95 us to reach its current after the supply ramp, and the powerup bench gave 58 mV and 68 ns. The device is now W/L = 2/1. It starts the generator within a few microseconds and leaks about 20 pA once vbg reaches the bench diode's level.
+
+## 11. Trim switch capacitance at inn
+
+With the trim switches of R4 and R5 moved to inn, the channel capacitance of the switches that are on loaded inn and slowed stage 2 by about 1.5 ns, more than a whole trim step, so the peaking time was not monotonic in the code. Each switch now has a dummy of its own size on the complementary bit, so the capacitance at inn is the same at every code.
+
+## 12. Charge loop against the sensor capacitance
+
+The charge loop's rise made the 4 fC gain move by 9.8 % and 8.4 % for 1 pF more or less sensor. M1 is now 600/0.65 um at 83 uA (gm about 1.29 mS, gm/I_D about 15.5 /V), and the cascode branch carries 8.4 uA, because at 3 uA the pole at the fold node slowed the rise as much as M1's gm did. The move is now 5.3 to 6.2 % over the corners against the 5 % row. Attempts recorded on the schematic, tt and ff 0 C: M1 at 82 uA gives 6.3 % at ff 0 C and 337 uW; about 101 uA gives 5.4 % and 369 uW; about 120 uA gives 4.8 % and 403 uW; k = 1 gives 5.2 % but halves the gain and raises ENC to 866 e; Mf and Mpz at 0.42/4 change nothing; a longer or wider M1 adds gate capacitance for little gm (l = 0.8 raises ENC to 749 e). The row needs about 110 uA in M1, which does not fit the 350 uW budget, so it stays pending.
+
+## 13. OTA2's load cascode against linearity
+
+OTA2's load cascode xm7 keeps only 1 to 64 mV above saturation at rest with no leakage at tt and the ss corners, against the 100 mV row. Resting shout near 1.28 V at the ss corners gave every OTA2 device its room but raised INL at ss 0 C to 1.24 % and 1.73 %, mostly through the pipeline cell's transmission gate, whose on-resistance peaks between 1.0 and 1.2 V at ss 0 C. Lowering shout further also takes room from OTA2's input pair and cascode at the 20 fC peak, which already sit at 39 to 63 mV. The rows headroom_ota2 and headroom_ota2_peak stay pending.
+
+## 14. Level-shift source at the 20 fC peak at ff 70 C
+
+The wider M1 raised V_in by 60 to 70 mV, and with the tap at 0.38 of R1 from v1 the level-shift source xmlo kept only 4 mV above saturation at the 20 fC peak at ff 70 C, since the tap rests near V_in and follows most of v1's swing. The tap is now at 0.62 of R1, xmls and the replica xmrd are 13 um long so v1 keeps its rest, and the sink at v1 follows the smaller current. xmlo keeps 60 mV there. The tap's noise reaches v1 with R1's v1 side, so the move cost about 30 e of ENC at ff 70 C. A low-pass on xmlo's gate takes back about 5 e.
