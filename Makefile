@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test bar-tests measure-tests layout layout-png signoff sweep-m1 corners crossings headroom-devices clean
+.PHONY: sim test bar-tests measure-tests layout layout-png signoff corners crossings headroom-devices clean
 
 # the channel at the typical corner
 sim:
@@ -53,16 +53,12 @@ signoff: layout
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
-# M1 width against ENC at tt, recorded in doc/m1_sweep.md
-sweep-m1:
-	sh tools/sweep_m1.sh > doc/m1_sweep.md
-
 # peaking-time split at the extreme corners, recorded in doc/corners.md
-corners:
+corners: layout
 	python3 tools/corners.py
 
 # every bench at the corner crossings, recorded in doc/crossings.md
-crossings:
+crossings: layout
 	python3 tools/crossings.py
 
 clean:

@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The thin-oxide gate capacitance does not move across corners, so no oxide term compensates the resistor spread.
      - serious
      - Time constants use res_high_po bars at w = 0.35 um and MOS gate capacitors (C1, C2, C5). Unmodelled oxide variation goes into the datasheet.
-     - peaking_time row at every corner; the corner-crossing run (not built yet, listed as pending)
+     - peaking_time row at every corner; ``make crossings`` (doc/crossings.md)
    * - R4
      - With an open-loop reference, 14 mV of V(sum) - V(in) gives 2.08 % undershoot at 20 fC and 100 nA.
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - At the crossings of passives against transistors the peaking time leaves its band.
      - serious
      - The crossings are run before layout and recorded, misses included.
-     - corner-crossing make target (not built yet, listed as pending)
+     - ``make crossings`` (doc/crossings.md), run outside CI
    * - R8
      - M1 drawn ten times too narrow still leaves ENC under 1000 e, so that fault is not caught.
      - serious
@@ -66,3 +66,98 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - minor
      - Every branch is budgeted, 300 uW at most at tt.
      - power row
+
+2. Findings on the first cut
+============================
+
+The landed first cut was reviewed from its netlists, its waveforms, a noise breakdown by device, the peak bench with the kit's corner files mixed by hand and an operating-point read at the five corners. The table below gives each finding with the repair now in the cells and the row or run that covers it. Figures are from ``signoff run signoff/nukar.toml`` with nukar_front extracted, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The 1.25 % segments of R2 and R4 were res_high_po bars of negative length, which ngspice replaces with 1 mOhm.
+     - serious
+     - Every bar is at least 0.5 um long (the shortest is 1.08 um). R2 is one fixed bar and the trim segments sit in R4 and R5.
+     - ``make bar-tests`` (tests/check_bars.py over cells/, with five known-answer cases); trim bench
+   * - L2
+     - The trim switches worked as lone PMOS devices at the 1.0 to 1.6 V nodes, and about 6 ns of the pulse rested on their capacitance and on-resistance.
+     - serious
+     - The code trims R4 and R5 together at inn, where OTA2 holds the voltage still. Each switch is a PMOS sized in proportion to its segment, with a dummy of its own size on the complementary bit, so inn sees the same capacitance at every code. The 4 fC gain moves by at most 0.8 % over the code.
+     - trim bench, rows trim_order and trim_gain_spread at every corner
+   * - L3
+     - The peaking time spanned 42.6 to 59.0 ns over the corners, because the transistor-dependent share moved further than the resistors.
+     - serious
+     - A constant-gm generator in weak inversion on a res_high_po bar feeds every gm-setting mirror, the switches are out of the time constants and the charge loop is faster. The row holds at every corner (43.0 to 57.3 ns in the run behind the README). doc/corners.md gives (alpha - rho) A as +1.07 ns at ss 70 C, outside the plan's 0.6 ns, and -0.30 ns at ff 0 C. The row still holds because the tt peaking time sits 0.4 ns below 50 ns, and ss 0 C (57.3 ns) and ff 70 C (43.0 ns) are now the tightest corners.
+     - peaking_time and powerup_peak rows; generator_current row; ``make corners`` (doc/corners.md)
+   * - L4
+     - The charge loop transferred a quarter of the charge after the shaper had peaked, and the 4 fC gain moved by 9.8 % and 8.4 % for 1 pF more or less sensor.
+     - serious
+     - M1 is 600/0.65 um at 83 uA, and the cascode branch carries 8.4 uA so the fold pole no longer slows the rise. The move is now 5.4 to 6.3 % against 5 %. The row needs about 110 uA in M1, which does not fit the 350 uW budget; it stays pending with its attempts in doc/failures.md (note 12).
+     - sensor bench, row sensor_gain_change (pending)
+   * - L5
+     - OTA2's load cascode sat in triode at rest at ss 70 C, and the headroom rows read a floor at rest and missed OTA2's input devices at the peak.
+     - serious
+     - Every headroom row is now the least V_DS - V_DSAT over a device group (charge amplifier, replica, OTA1, OTA2, level shift, bias), at rest and over a 20 fC, 100 nA transient. OTA2's load is wider and its input pair moved to nfet_01v8. xm7 still keeps only 1 to 64 mV at rest with no leakage at tt and the ss corners, and the input pair 40 to 47 mV at the ss peaks, because shout's rest is pinned between xm7's room and INL at ss 0 C (note 13).
+     - dc bench, rows headroom_* (headroom_ota2 and headroom_ota2_peak pending)
+   * - L6
+     - OTA1's output mirror, the level-shift source and OTA2's xm3 were at the edge of saturation.
+     - minor
+     - OTA1's mirror and cascodes were re-biased, OTA2's xm3 was removed, and the level-shift tap moved to 0.62 of R1 (xmlo keeps 62 mV at the ff 70 C peak). OTA1's folding source xm5 keeps 90 mV at rest at ss 0 C and its cascode xm7 41 mV at the ss 70 C peak; one trades against the other through xm15.
+     - dc bench, rows headroom_ota1, headroom_ota1_peak (pending), headroom_level_shift, headroom_level_shift_peak
+   * - L7
+     - ENC was 683 e at tt and 755 e at ff 70 C against the 700 e stretch row.
+     - serious
+     - M1 at four times the width and 30 % more current, the fold sink degenerated further, and xmlo's gate filtered. ENC is 678 e at tt and 737 e at ff 70 C on the extracted core, so the stretch row is still missed at the hot corners. The level-shift tap's move for L6 costs about 30 e there. The enc bench prints each block's share of the output noise power.
+     - enc row, enc_stretch (stretch), noise_share_sum row; the shares as figures of the enc bench
+   * - L8
+     - The input_bias fault failed enc through lost gain, not through noise.
+     - minor
+     - A second fault leaves the fold sink's bias-line filter out. The 4 fC pulse stays at 84 mV and ENC rises to 1231 e at tt (signoff sim of the enc bench on a patched copy).
+     - fault bias_filter against the enc row
+   * - L9
+     - stab_csa's margin hid the low loop gain.
+     - minor
+     - stab_csa also prints the loop gain at 3 MHz (about 11 to 12 dB).
+     - stab_csa bench, figure loop_3mhz_db
+
+3. Findings on the revised plan
+===============================
+
+The revised plan was reviewed once more before this work. The table below gives each finding and where it is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - A series switch at the shaper's nodes cannot be both small and low-ohmic, so a tenth-of-segment rule costs 32 to 48 ns.
+     - serious
+     - The switches sit at inn, carry no signal swing, and are sized so that their on-resistance is about 0.6 of their segment's, in the same share for R4 and R5. What they leave counts in the active share of doc/corners.md.
+     - trim bench; ``make corners``
+   * - P2
+     - The peaking budget did not add up and wrongly dismissed a bias whose gm tracks 1/R.
+     - serious
+     - The constant-gm generator is built. Its current follows n UT ln(8)/R from 0.94 to 1.46 uA over the corners.
+     - generator_current row; peaking_time row; doc/corners.md
+   * - P3
+     - The drawn core's stability row could not be measured on the core alone.
+     - serious
+     - nukar_front has separate ports out and fbout, joined in nukar_channel, and both stab_csa benches put the Tian probe between them with the bias and the shaper as schematic around the extracted core.
+     - pm_csa in signoff/nukar_front.toml and signoff/nukar.toml
+   * - P4
+     - Faults planted inside the drawn core would no longer reach the simulation.
+     - serious
+     - pz_copy_count patches the schematic and the layout script and remakes the layout; input_bias and bias_filter are planted in nukar_bias, where the filters and the mirror diode now live.
+     - faults pz_copy_count, input_bias, bias_filter; mpz_gate_net in signoff/nukar_front.toml

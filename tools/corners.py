@@ -50,6 +50,11 @@ def stretched_copy():
     if count == 0:
         sys.exit("corners: no poly bar found in the shaper")
     shaper.write_text(text)
+
+    # the copy simulates its own extracted core
+    build = subprocess.run(["make", "layout"], cwd=copy, capture_output=True, text=True)
+    if build.returncode != 0:
+        sys.exit(f"corners: make layout failed in the copy\n{build.stdout}{build.stderr}")
     return copy
 
 

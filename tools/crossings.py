@@ -28,14 +28,18 @@ CROSSINGS = {
 def run_bench(bench):
     results = {}
     for corner in CROSSINGS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        figures = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.MULTILINE)
-        rows = re.findall(r"^row (\S+), (met|missed)[^:]*: (.*) at \S+$", run.stdout, re.MULTILINE)
+
+        # one line a run, with the bench's parameters (ileak=100n) before the colon
+        figures = re.findall(rf"^{bench} {corner}((?: [^:]*)?): (.*)$", run.stdout, re.MULTILINE)
+        rows = re.findall(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$", run.stdout, re.MULTILINE)
         if not figures:
-            results[corner] = ("no figures: the run failed", [("run", "failed", run.stdout.strip().splitlines()[-1:] or "")])
+            last = run.stdout.strip().splitlines()[-1:] or [run.stderr.strip()]
+            results[corner] = ("no figures: the run failed", [("run", "failed", last[0])])
         else:
-            results[corner] = (figures.group(1), rows)
+            printed = "<br>".join(f"{where.strip()}: {text}" if where.strip() else text for where, text in figures)
+            results[corner] = (printed, rows)
     return bench, results
 
 
