@@ -94,7 +94,7 @@ The landed first cut was reviewed from its netlists, its waveforms, a noise brea
    * - L3
      - The peaking time spanned 42.6 to 59.0 ns over the corners, because the transistor-dependent share moved further than the resistors.
      - serious
-     - A constant-gm generator in weak inversion on a res_high_po bar feeds every gm-setting mirror, the switches are out of the time constants and the charge loop is faster. The row holds at every corner (43.0 to 57.3 ns in the run behind the README). doc/corners.md gives (alpha - rho) A as +1.07 ns at ss 70 C, outside the plan's 0.6 ns, and -0.30 ns at ff 0 C. The row still holds because the tt peaking time sits 0.4 ns below 50 ns, and ss 0 C (57.3 ns) and ff 70 C (43.0 ns) are now the tightest corners.
+     - A constant-gm generator in weak inversion on a res_high_po bar feeds every gm-setting mirror, the switches are out of the time constants and the charge loop is faster. The row holds at every corner (42.7 to 57.3 ns in the run behind the README). doc/corners.md gives (alpha - rho) A as +1.07 ns at ss 70 C, outside the plan's 0.6 ns, and -0.30 ns at ff 0 C. The row still holds because the tt peaking time sits 0.4 ns below 50 ns, and ss 0 C (57.3 ns) and ff 70 C (42.7 ns) are now the tightest corners.
      - peaking_time and powerup_peak rows; generator_current row; ``make corners`` (doc/corners.md)
    * - L4
      - The charge loop transferred a quarter of the charge after the shaper had peaked, and the 4 fC gain moved by 9.8 % and 8.4 % for 1 pF more or less sensor.
@@ -104,7 +104,7 @@ The landed first cut was reviewed from its netlists, its waveforms, a noise brea
    * - L5
      - OTA2's load cascode sat in triode at rest at ss 70 C, and the headroom rows read a floor at rest and missed OTA2's input devices at the peak.
      - serious
-     - Every headroom row is now the least V_DS - V_DSAT over a device group (charge amplifier, replica, OTA1, OTA2, level shift, bias), at rest and over a 20 fC, 100 nA transient. OTA2's load is wider and its input pair moved to nfet_01v8. xm7 still keeps only 1 to 64 mV at rest with no leakage at tt and the ss corners, and the input pair 40 to 47 mV at the ss peaks, because shout's rest is pinned between xm7's room and INL at ss 0 C (note 13).
+     - Every headroom row is now the least V_DS - V_DSAT over a device group (charge amplifier, replica, OTA1, OTA2, level shift, bias), at rest and over a 20 fC, 100 nA transient. OTA2's load is wider and its input pair moved to nfet_01v8. xm7 still keeps only -0.7 to 62 mV at rest with no leakage at tt and the ss corners, and the input pair 40 to 47 mV at the ss peaks, because shout's rest is pinned between xm7's room and INL at ss 0 C (note 13).
      - dc bench, rows headroom_* (headroom_ota2 and headroom_ota2_peak pending)
    * - L6
      - OTA1's output mirror, the level-shift source and OTA2's xm3 were at the edge of saturation.
@@ -124,7 +124,7 @@ The landed first cut was reviewed from its netlists, its waveforms, a noise brea
    * - L9
      - stab_csa's margin hid the low loop gain.
      - minor
-     - stab_csa also prints the loop gain at 3 MHz (about 11 to 12 dB).
+     - stab_csa also prints the loop gain at 3 MHz, now 10.3 to 11.6 dB on the extracted core (9.1 dB in the first cut).
      - stab_csa bench, figure loop_3mhz_db
 
 3. Findings on the revised plan

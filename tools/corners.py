@@ -81,7 +81,7 @@ def main():
     lines = [
         "# Nukar peaking-time split",
         "",
-        "This file is written by `make corners` (tools/corners.py) from `signoff sim` runs of the peak bench on the schematic, trim code 8, 3 pF. Do not edit it by hand.",
+        "This file is written by `make corners` (tools/corners.py) from `signoff sim` runs of the peak bench, with nukar_front simulated from its extraction and the other blocks from their schematics, trim code 8, 3 pF. Do not edit it by hand.",
         "",
         "## 1. Split at tt",
         "",

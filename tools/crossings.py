@@ -55,7 +55,7 @@ def main():
     lines = [
         "# Nukar corner crossings",
         "",
-        "This file is written by `make crossings` (tools/crossings.py) from one `signoff sim` run of every bench of the channel at each crossing below, on the schematic. Do not edit it by hand. The verdicts are signoff's own, against the channel's rows.",
+        "This file is written by `make crossings` (tools/crossings.py) from one `signoff sim` run of every bench of the channel at each crossing below, with nukar_front simulated from its extraction and the other blocks from their schematics, and no mismatch samples. Do not edit it by hand. The verdicts are signoff's own, against the channel's rows.",
         "",
         "The crossings are the corners that the specification's ranges allow beyond the five signed-off ones.",
         "",

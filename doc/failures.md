@@ -48,11 +48,11 @@ With the trim switches of R4 and R5 moved to inn, the channel capacitance of the
 
 ## 12. Charge loop against the sensor capacitance
 
-The charge loop's rise made the 4 fC gain move by 9.8 % and 8.4 % for 1 pF more or less sensor. M1 is now 600/0.65 um at 83 uA (gm about 1.29 mS, gm/I_D about 15.5 /V), and the cascode branch carries 8.4 uA, because at 3 uA the pole at the fold node slowed the rise as much as M1's gm did. The move is now 5.3 to 6.2 % over the corners against the 5 % row. Attempts recorded on the schematic, tt and ff 0 C: M1 at 82 uA gives 6.3 % at ff 0 C and 337 uW; about 101 uA gives 5.4 % and 369 uW; about 120 uA gives 4.8 % and 403 uW; k = 1 gives 5.2 % but halves the gain and raises ENC to 866 e; Mf and Mpz at 0.42/4 change nothing; a longer or wider M1 adds gate capacitance for little gm (l = 0.8 raises ENC to 749 e). The row needs about 110 uA in M1, which does not fit the 350 uW budget, so it stays pending.
+The charge loop's rise made the 4 fC gain move by 9.8 % and 8.4 % for 1 pF more or less sensor. M1 is now 600/0.65 um at 83 uA (gm about 1.29 mS, gm/I_D about 15.5 /V), and the cascode branch carries 8.4 uA, because at 3 uA the pole at the fold node slowed the rise as much as M1's gm did. The move is now 5.4 to 6.3 % over the corners against the 5 % row. Attempts recorded on the schematic, tt and ff 0 C: M1 at 82 uA gives 6.3 % at ff 0 C and 337 uW; about 101 uA gives 5.4 % and 369 uW; about 120 uA gives 4.8 % and 403 uW; k = 1 gives 5.2 % but halves the gain and raises ENC to 866 e; Mf and Mpz at 0.42/4 change nothing; a longer or wider M1 adds gate capacitance for little gm (l = 0.8 raises ENC to 749 e). The row needs about 110 uA in M1, which does not fit the 350 uW budget, so it stays pending.
 
 ## 13. OTA2's load cascode against linearity
 
-OTA2's load cascode xm7 keeps only 1 to 64 mV above saturation at rest with no leakage at tt and the ss corners, against the 100 mV row. Resting shout near 1.28 V at the ss corners gave every OTA2 device its room but raised INL at ss 0 C to 1.24 % and 1.73 %, mostly through the pipeline cell's transmission gate, whose on-resistance peaks between 1.0 and 1.2 V at ss 0 C. Lowering shout further also takes room from OTA2's input pair and cascode at the 20 fC peak, which already sit at 39 to 63 mV. The rows headroom_ota2 and headroom_ota2_peak stay pending.
+OTA2's load cascode xm7 keeps only -0.7 to 62 mV above saturation at rest with no leakage at tt and the ss corners, against the 100 mV row. Resting shout near 1.28 V at the ss corners gave every OTA2 device its room but raised INL at ss 0 C to 1.24 % and 1.73 %, mostly through the pipeline cell's transmission gate, whose on-resistance peaks between 1.0 and 1.2 V at ss 0 C. Lowering shout further also takes room from OTA2's input pair and cascode at the 20 fC peak, which already sit at 39 to 63 mV. The rows headroom_ota2 and headroom_ota2_peak stay pending.
 
 ## 14. Level-shift source at the 20 fC peak at ff 70 C
 
