@@ -78,7 +78,7 @@ The table below gives every row of signoff/nukar.toml: the specification's rows 
 | trim_order | 0.900 ns | 0.800 ns (ss_0c) | at least 0.1 ns | met |
 | trim_gain_spread | 0.256 % | 0.784 % (ss_0c) | at most 1 % | met |
 
-Two rows of the issue's aims are not met and are stated plainly here. The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C, because the level-shift tap moved to 0.62 of R1 for the level-shift source's room at ff 70 C costs about 30 e there (design failure note 14). The sensor row (5 % for 1 pF) needs about 110 uA in M1, which does not fit the 350 uW budget (note 12).
+Two of the channel's own aims are not met. The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C: moving the level-shift tap to 0.62 of R1, which gives the level-shift source its room at ff 70 C, costs about 30 e there (design failure note 14). The sensor row (5 % for 1 pF) needs about 110 uA in M1, which does not fit the 350 uW budget (note 12).
 
 The peaking time at trim code 8 is split at the extreme corners in `doc/corners.md` (`make corners`), and every bench at the four corner crossings is in `doc/crossings.md` (`make crossings`). Both were run outside CI on the design as committed.
 
