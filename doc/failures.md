@@ -52,8 +52,12 @@ The charge loop's rise made the 4 fC gain move by 9.8 % and 8.4 % for 1 pF more 
 
 ## 13. OTA2's load cascode against linearity
 
-OTA2's load cascode xm7 keeps only -0.7 to 62 mV above saturation at rest with no leakage at tt and the ss corners, against the 100 mV row. Resting shout near 1.28 V at the ss corners gave every OTA2 device its room but raised INL at ss 0 C to 1.24 % and 1.73 %, mostly through the pipeline cell's transmission gate, whose on-resistance peaks between 1.0 and 1.2 V at ss 0 C. Lowering shout further also takes room from OTA2's input pair and cascode at the 20 fC peak, which already sit at 39 to 63 mV. The rows headroom_ota2 and headroom_ota2_peak stay pending.
+OTA2's load cascode xm7 keeps only -0.7 to 62 mV above saturation at rest with no leakage at tt and the ss corners, against the 100 mV row. Resting shout near 1.28 V at the ss corners gave every OTA2 device its room but raised INL at ss 0 C to 1.24 % and 1.73 %, mostly through the pipeline cell's transmission gate, whose on-resistance peaks between 1.0 and 1.2 V at ss 0 C. Lowering shout further also takes room from OTA2's input pair and cascode at the 20 fC peak, which already sit at 39 to 63 mV. Three attempts are recorded on the schematic. With shout resting near 1.28 V at the ss corners, every OTA2 device met its room and INL missed as above. With shout back near 1.32 to 1.44 V, INL is 0.59 % at worst and xm7 keeps 24 mV at ss 70 C. With the level-shift tap moved to 0.62 of R1 (note 14), v1's replica shifted shout up by about 25 mV at ss 70 C, xm7 keeps -0.7 mV there and INL is 0.30 % at worst. The rows headroom_ota2 and headroom_ota2_peak stay pending.
 
 ## 14. Level-shift source at the 20 fC peak at ff 70 C
 
 The wider M1 raised V_in by 60 to 70 mV, and with the tap at 0.38 of R1 from v1 the level-shift source xmlo kept only 4 mV above saturation at the 20 fC peak at ff 70 C, since the tap rests near V_in and follows most of v1's swing. The tap is now at 0.62 of R1, xmls and the replica xmrd are 13 um long so v1 keeps its rest, and the sink at v1 follows the smaller current. xmlo keeps 60 mV there. The tap's noise reaches v1 with R1's v1 side, so the move cost about 30 e of ENC at ff 70 C. A low-pass on xmlo's gate takes back about 5 e.
+
+## 15. OTA1's folding source against its output cascode
+
+OTA1's folding source xm5 keeps 90 mV above saturation at rest at ss 0 C, and its output cascode xm7 keeps 41 mV at the 20 fC peak at ss 70 C, against 100 and 50 mV. The length of xm15, the diode that sets vbpc, splits the room between the two, and the split moves the other way with temperature. Three lengths were run (rest at ss 0 C and peak at ss 70 C): l = 1.45 um gives 84 and 50 mV, l = 1.53 um gives 90 and 41 mV, and l = 1.62 um gives 97 and 32 mV. l = 1.53 um is kept, and the rows headroom_ota1 and headroom_ota1_peak stay pending. A lower v1 would free xm7, but C1's gate capacitors then lose their overdrive at ss 0 C, where 47 mV are left.
