@@ -61,7 +61,6 @@ print mf_vsd_mv
 .endc
 .include benches/measure/headroom.ctl
 .control
-let rest_leak = {$first_op}.rest_zero
 let rest_leak = headroom_low
 set leak_op = $curplot
 

@@ -66,7 +66,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         peaks = pool.submit(lambda: {c: figure(ROOT, "peak", c, "tpeak_ns") for c in corners})
         bars = pool.submit(lambda: {c: figure(ROOT, "bar", c, "bar_kohm") for c in corners})
-        stretched = pool.submit(lambda: (figure(copy, "peak", "tt", "tpeak_ns"), figure(copy, "bar", "tt", "bar_kohm")))
+        stretched = pool.submit(figure, copy, "peak", "tt", "tpeak_ns")
         peaks, bars, stretched = peaks.result(), bars.result(), stretched.result()
 
     # bar of the stretched length, from the same deck in the copy
@@ -75,7 +75,7 @@ def main():
     delta = bar_stretched / bars["tt"] - 1
 
     t_tt = peaks["tt"]
-    passive = (stretched[0] - t_tt) / delta
+    passive = (stretched - t_tt) / delta
     active = t_tt - passive
 
     lines = [
@@ -85,7 +85,7 @@ def main():
         "",
         "## 1. Split at tt",
         "",
-        f"Lengthening every poly bar of the shaper by {100 * (STRETCH - 1):.0f} % raises a 100 um bar by {100 * delta:.2f} % and the peaking time from {t_tt:.2f} ns to {stretched[0]:.2f} ns. The share set by resistors and gate capacitors is therefore P = {passive:.2f} ns and the share resting on transistors is A = {active:.2f} ns.",
+        f"Lengthening every poly bar of the shaper by {100 * (STRETCH - 1):.0f} % raises a 100 um bar by {100 * delta:.2f} % and the peaking time from {t_tt:.2f} ns to {stretched:.2f} ns. The share set by resistors and gate capacitors is therefore P = {passive:.2f} ns and the share resting on transistors is A = {active:.2f} ns.",
         "",
         "## 2. Extreme corners",
         "",

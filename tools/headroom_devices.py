@@ -25,12 +25,11 @@ GROUPS = [
     ("bias",        "xbias",         "nukar_bias"),
 ]
 
-# out of saturation by design: Mf carries the leakage in triode, the
-# common-node diodes of C1 and C5 and the start-up device sit near zero current
+# out of saturation by design: Mf carries the leakage in triode, C1's
+# common-node diode and the start-up device sit near zero current
 EXEMPT = {
     ("nukar_feedback", "xmf"),
     ("nukar_shaper_feedback", "xcm1"),
-    ("nukar_shaper_output", "xcm5"),
     ("nukar_bias", "xst"),
 }
 
