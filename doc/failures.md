@@ -61,3 +61,11 @@ The wider M1 raised V_in by 60 to 70 mV, and with the tap at 0.38 of R1 from v1 
 ## 15. OTA1's folding source against its output cascode
 
 OTA1's folding source xm5 keeps 90 mV above saturation at rest at ss 0 C, and its output cascode xm7 keeps 41 mV at the 20 fC peak at ss 70 C, against 100 and 50 mV. The length of xm15, the diode that sets vbpc, splits the room between the two, and the split moves the other way with temperature. Three lengths were run (rest at ss 0 C and peak at ss 70 C): l = 1.45 um gives 84 and 50 mV, l = 1.53 um gives 90 and 41 mV, and l = 1.62 um gives 97 and 32 mV. l = 1.53 um is kept, and the rows headroom_ota1 and headroom_ota1_peak stay pending. A lower v1 would free xm7, but C1's gate capacitors then lose their overdrive at ss 0 C, where 47 mV are left.
+
+## 16. OTA1's output branch starved by the faster charge edge
+
+With the faster charge loop, the 20 fC edge reached OTA1 sooner and harder, and its output cascode xm9 fell to about 0.15 uA at the peak. INL at ss 0 C and 100 nA rose to 1.29 %. The folding sources xm4 and xm5 are now 96/1 um, which raises the output branch from 2.6 to 3.6 uA at tt, and INL at that corner fell below 1 % (0.30 % at worst over the corners in the final run).
+
+## 17. Copy offset at ff 70 C after the wider M1
+
+The wider M1 raised V_in by 60 to 70 mV at every corner. At ff 70 C the level-shift source xmlo reached the edge of triode at rest, OTA1 had to source the missing tap current, and V(sum) - V(in) rose to 7.6 mV against 5 mV. The sink at v1 was rebalanced and xmlo given its room (note 14), and the offset is 3.25 mV at worst and 4.04 mV over the mismatch run.
