@@ -1,0 +1,313 @@
+# ============================================================================
+# nukar.py  --  noise and pile-up model of the Nukar channel
+# ============================================================================
+import dataclasses
+import pathlib
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+def read_wrdata(path, vectors, complex_values=False):
+    """Scale and vectors of an ngspice wrdata file, one vector a column.
+
+    wrdata repeats the scale in front of every vector, and writes a complex
+    vector as its real and imaginary parts.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such simulator output")
+    width = 3 if complex_values else 2
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: not a table of numbers ({error})") from None
+    if data.shape[1] != width * vectors:
+        raise ModelError(f"{path}: {data.shape[1]} columns where {vectors} vectors need {width * vectors}")
+    if data.shape[0] < 16:
+        raise ModelError(f"{path}: {data.shape[0]} rows, too few for the model")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: holds nan or inf")
+
+    scale = data[:, 0]
+    for column in range(width, data.shape[1], width):
+        if not np.array_equal(data[:, column], scale):
+            raise ModelError(f"{path}: the vectors do not share one scale")
+    if np.any(np.diff(scale) <= 0):
+        raise ModelError(f"{path}: the scale does not rise")
+
+    if complex_values:
+        values = data[:, 1::3] + 1j * data[:, 2::3]
+    else:
+        values = data[:, 1::2]
+    return scale, values
+
+
+# ----------------------------------------------------------------------------
+# Input noise of the charge amplifier
+# ----------------------------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class InputNoise:
+    current: float      # i_n^2, A^2/Hz
+    voltage: float      # e_n^2, V^2/Hz
+    flicker: float      # A_f, V^2
+    amplifier: float    # input capacitance of the amplifier itself, F
+
+    def capacitance(self, sensor):
+        return sensor + self.amplifier
+
+
+def spectrum_terms(frequency, density, band):
+    """a, c and b of S(f) = a + c f + b f^2, fitted to S = density^2 in band.
+
+    Each point is weighted by 1/S, so every part of the band counts alike, and
+    no term may be negative: where the best fit wants one below zero, the
+    term is dropped and the others are fitted again.
+    """
+    frequency = np.asarray(frequency, float)
+    power = np.asarray(density, float) ** 2
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 6:
+        raise ModelError(f"only {inside.sum()} points of the spectrum lie in {band[0]:.3g} to {band[1]:.3g} Hz")
+    if np.any(power[inside] <= 0):
+        raise ModelError("the noise spectrum is not positive")
+
+    f, s = frequency[inside], power[inside]
+    basis = np.vstack([np.ones_like(f), f, f ** 2]).T / s[:, None]
+    norm = np.abs(basis).max(axis=0)
+
+    best = None
+    for kept in ((0, 1, 2), (0, 2), (1, 2), (0, 1), (2,), (0,), (1,)):
+        columns = list(kept)
+        solution, *_ = np.linalg.lstsq(basis[:, columns] / norm[columns], np.ones_like(f), rcond=None)
+        terms = np.zeros(3)
+        terms[columns] = solution / norm[columns]
+        if np.any(terms < 0):
+            continue
+        error = np.sum((basis @ terms - 1) ** 2)
+        if best is None or error < best[0]:
+            best = (error, terms)
+    if best is None:
+        raise ModelError("no fit of the noise spectrum has all terms positive")
+    return tuple(best[1])
+
+
+def fit_input_noise(frequency, density_small, density_large, sensor_small, sensor_large, band):
+    """i_n, e_n, A_f and the amplifier's input capacitance, from two sensors.
+
+    The input-referred spectrum is S(f) = i_n^2 + (2 pi f C)^2 (e_n^2 + A_f/f),
+    C being the sensor plus the amplifier. The f^2 term grows with the sensor
+    as (C_sensor + C_amplifier)^2, which separates e_n from C.
+    """
+    a_small, c_small, b_small = spectrum_terms(frequency, density_small, band)
+    _, _, b_large = spectrum_terms(frequency, density_large, band)
+
+    voltage_density = (np.sqrt(b_large) - np.sqrt(b_small)) / (2 * np.pi * (sensor_large - sensor_small))
+    if not voltage_density > 0:
+        raise ModelError("the series noise does not grow with the sensor capacitance")
+    total = np.sqrt(b_small) / (2 * np.pi * voltage_density)
+
+    return InputNoise(current=a_small,
+                      voltage=voltage_density ** 2,
+                      flicker=c_small / (2 * np.pi * total) ** 2,
+                      amplifier=total - sensor_small)
+
+
+# ----------------------------------------------------------------------------
+# Impulse response and shape factors
+# ----------------------------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class Shape:
+    peaking: float      # T_p, s
+    current: float      # F_i
+    voltage: float      # F_v
+    flicker: float      # F_vf
+    area: float         # integral of the normalised response, s
+
+
+def uniform(time, value, step, start, stop):
+    """A waveform on an even time grid from start to stop."""
+    time = np.asarray(time, float)
+    if start < time[0] or stop > time[-1]:
+        raise ModelError(f"the waveform covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, value)
+
+
+def impulse_response(time, output, start, step=0.1e-9, before=100e-9):
+    """The response from start, less the mean baseline before it, peak at +1.
+
+    Returns the time since start, the normalised response h and the peak height.
+    """
+    time = np.asarray(time, float)
+    output = np.asarray(output, float)
+    quiet = (time >= start - before) & (time < start)
+    if quiet.sum() < 2:
+        raise ModelError("no baseline before the impulse")
+    baseline = np.mean(output[quiet])
+
+    grid, value = uniform(time, output - baseline, step, start, time[-1])
+    if abs(value.min()) > abs(value.max()):
+        value = -value
+    height = value.max()
+    if not height > 0:
+        raise ModelError("the impulse response has no peak")
+    return grid - start, value / height, height
+
+
+def shape_factors(t, h):
+    """F_i, F_v and F_vf of a response h(t) that peaks at 1, on an even grid.
+
+    F_i = 1/(2 T_p) int h^2 dt, F_v = T_p/2 int h'^2 dt and
+    F_vf = int 4 pi^2 f |H(f)|^2 df over positive f.
+    """
+    t = np.asarray(t, float)
+    h = np.asarray(h, float)
+    step = t[1] - t[0]
+    if not np.allclose(np.diff(t), step, rtol=1e-6, atol=0):
+        raise ModelError("the response is not on an even grid")
+    if abs(h.max() - 1) > 1e-9:
+        raise ModelError("the response does not peak at 1")
+    peaking = t[np.argmax(h)]
+    if not peaking > 0:
+        raise ModelError("the response peaks at its start")
+
+    slope = np.gradient(h, step)
+    points = 1 << int(np.ceil(np.log2(8 * len(h))))
+    transform = np.fft.rfft(h, points) * step
+    frequency = np.fft.rfftfreq(points, step)
+
+    return Shape(peaking=peaking,
+                 current=np.sum(h ** 2) * step / (2 * peaking),
+                 voltage=peaking / 2 * np.sum(slope ** 2) * step,
+                 flicker=np.sum(4 * np.pi ** 2 * frequency * np.abs(transform) ** 2) * (frequency[1] - frequency[0]),
+                 area=np.sum(h) * step)
+
+
+def sensor_pulse(step, width, edge):
+    """The sensor's current pulse of unit charge: a trapezoid of the given edges."""
+    t = np.arange(0, width + edge + step, step)
+    rise = np.clip(t / edge, 0, 1)
+    fall = np.clip((width + edge - t) / edge, 0, 1)
+    pulse = np.minimum(rise, fall) / width
+    return pulse / (np.sum(pulse) * step)
+
+
+def pulse_response(t, h, width, edge):
+    """The response to the sensor's pulse, as h convolved with it, on t."""
+    step = t[1] - t[0]
+    return np.convolve(h, sensor_pulse(step, width, edge))[: len(h)] * step
+
+
+# ----------------------------------------------------------------------------
+# Equivalent noise charge
+# ----------------------------------------------------------------------------
+def enc_amplifier(noise, shape, sensor, ballistic=1.0):
+    """ENC of the charge amplifier's input noise, in electrons.
+
+    ENC^2 q^2 = i_n^2 F_i T_p + e_n^2 F_v C^2/T_p + F_vf A_f C^2, divided by
+    the ballistic deficit of the signal against an impulse.
+    """
+    c = noise.capacitance(sensor)
+    charge = (noise.current * shape.current * shape.peaking
+              + noise.voltage * shape.voltage * c ** 2 / shape.peaking
+              + shape.flicker * noise.flicker * c ** 2)
+    return np.sqrt(charge) / ballistic / ELECTRON
+
+
+def enc_terms(noise, shape, sensor, ballistic=1.0):
+    """The parallel, series and 1/f parts of enc_amplifier, in electrons."""
+    c = noise.capacitance(sensor)
+    parts = (noise.current * shape.current * shape.peaking,
+             noise.voltage * shape.voltage * c ** 2 / shape.peaking,
+             shape.flicker * noise.flicker * c ** 2)
+    return tuple(np.sqrt(part) / ballistic / ELECTRON for part in parts)
+
+
+def enc_shaper(output_rms, gain):
+    """The shaper's own output noise, referred through the channel gain in V/C."""
+    return output_rms / gain / ELECTRON
+
+
+def enc_total(*terms):
+    return float(np.sqrt(np.sum(np.square(terms))))
+
+
+# ----------------------------------------------------------------------------
+# Poisson arrivals
+# ----------------------------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class Pileup:
+    rate: float             # arrivals per second
+    baseline: float         # mean output just before an arrival, in the pulse's unit
+    baseline_error: float   # standard error of that mean
+    gain_error: float       # mean sample at the peaking time over the lone peak, less 1
+    gain_spread: float      # rms of that sample over the lone peak
+    gain_error_error: float # standard error of gain_error
+
+
+def poisson_arrivals(rate, count, seed):
+    generator = np.random.default_rng(seed)
+    return np.cumsum(generator.exponential(1 / rate, count))
+
+
+def superpose(t, pulse, arrivals, times):
+    """The sum of pulse(time - arrival) over every arrival, at each time."""
+    step = t[1] - t[0]
+    length = t[-1] + step
+    arrivals = np.asarray(arrivals, float)
+    times = np.asarray(times, float)
+    first = np.searchsorted(arrivals, times - length, side="right")
+    last = np.searchsorted(arrivals, times, side="right")
+
+    total = np.zeros_like(times)
+    for offset in range(int(np.max(last - first, initial=0))):
+        index = first + offset
+        inside = index < last
+        delay = times[inside] - arrivals[index[inside]]
+        total[inside] += np.interp(delay, t, pulse, right=0.0)
+    return total
+
+
+def batch_error(values, batches=20):
+    """Standard error of a mean of correlated samples, from batch means."""
+    means = np.array([part.mean() for part in np.array_split(values, batches)])
+    return means.std(ddof=1) / np.sqrt(batches)
+
+
+def pileup(t, pulse, rate, count, seed):
+    """Baseline shift and gain error of a pulse under Poisson arrivals.
+
+    Each arrival is read twice: just before it (the baseline that earlier
+    pulses leave) and one peaking time after it (what a pipeline sampled at
+    that latency holds). Arrivals within one pulse length of the start are
+    left out, so that the pile-up has settled.
+    """
+    t = np.asarray(t, float)
+    pulse = np.asarray(pulse, float)
+    peak_index = int(np.argmax(np.abs(pulse)))
+    height = pulse[peak_index]
+    peaking = t[peak_index]
+
+    arrivals = poisson_arrivals(rate, count, seed)
+    settled = arrivals[arrivals > t[-1]]
+    if len(settled) < 100:
+        raise ModelError(f"{len(settled)} arrivals after the pile-up settles, too few")
+
+    baseline = superpose(t, pulse, arrivals, settled - 1e-15)
+    sample = superpose(t, pulse, arrivals, settled + peaking) / height
+
+    return Pileup(rate=rate,
+                  baseline=baseline.mean(),
+                  baseline_error=batch_error(baseline),
+                  gain_error=sample.mean() - 1,
+                  gain_spread=sample.std(),
+                  gain_error_error=batch_error(sample))
