@@ -302,7 +302,7 @@ def pileup(t, pulse, rate, count, seed):
     if len(settled) < 100:
         raise ModelError(f"{len(settled)} arrivals after the pile-up settles, too few")
 
-    baseline = superpose(t, pulse, arrivals, settled - 1e-15)
+    baseline = superpose(t, pulse, arrivals, np.nextafter(settled, -np.inf))
     sample = superpose(t, pulse, arrivals, settled + peaking) / height
 
     return Pileup(rate=rate,
