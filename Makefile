@@ -9,14 +9,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test bar-tests measure-tests layout layout-png signoff corners crossings headroom-devices clean
+.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners crossings headroom-devices clean
 
 # the channel at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/nukar.toml channel --corner tt
 
 # what CI runs
-test: bar-tests measure-tests signoff
+test: bar-tests measure-tests model-tests signoff
 
 # poly resistor bars in the cells, each at least 0.5 um
 bar-tests:
@@ -27,6 +27,10 @@ measure-tests:
 	python3 tools/headroom_devices.py --check
 	sh tests/run_measure_tests.sh
 	python3 tests/run_noise_shares_tests.py
+
+# known-answer tests of the Python model in model/
+model-tests:
+	python3 tests/run_model_tests.py
 
 # device lists of the dc bench's headroom groups, typed out from cells/
 headroom-devices:
