@@ -2,6 +2,7 @@
 # nukar.py  --  noise and pile-up model of the Nukar channel
 # ============================================================================
 import dataclasses
+import itertools
 import pathlib
 
 import numpy as np
@@ -65,60 +66,75 @@ class InputNoise:
         return sensor + self.amplifier
 
 
-def spectrum_terms(frequency, density, band):
-    """a, c and b of S(f) = a + c f + b f^2, fitted to S = density^2 in band.
+def nonnegative_fit(basis, target):
+    """Least squares of basis @ x = target with every x at least zero.
 
-    Each point is weighted by 1/S, so every part of the band counts alike, and
-    no term may be negative: where the best fit wants one below zero, the
-    term is dropped and the others are fitted again.
+    Where the best fit wants a term below zero, that term is dropped and the
+    others are fitted again; the best fit of every subset that stays positive
+    wins.
     """
-    frequency = np.asarray(frequency, float)
-    power = np.asarray(density, float) ** 2
+    norm = np.abs(basis).max(axis=0)
+    norm[norm == 0] = 1
+    columns = range(basis.shape[1])
+    best = None
+    for size in range(len(columns), 0, -1):
+        for kept in itertools.combinations(columns, size):
+            kept = list(kept)
+            solution, *_ = np.linalg.lstsq(basis[:, kept] / norm[kept], target, rcond=None)
+            terms = np.zeros(basis.shape[1])
+            terms[kept] = solution / norm[kept]
+            if np.any(terms < 0):
+                continue
+            error = np.sum((basis @ terms - target) ** 2)
+            if best is None or error < best[0]:
+                best = (error, terms)
+    if best is None:
+        raise ModelError("no fit of the noise spectrum has every term positive")
+    return best[1]
+
+
+def in_band(frequency, band, *spectra):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if inside.sum() < 6:
         raise ModelError(f"only {inside.sum()} points of the spectrum lie in {band[0]:.3g} to {band[1]:.3g} Hz")
-    if np.any(power[inside] <= 0):
-        raise ModelError("the noise spectrum is not positive")
-
-    f, s = frequency[inside], power[inside]
-    basis = np.vstack([np.ones_like(f), f, f ** 2]).T / s[:, None]
-    norm = np.abs(basis).max(axis=0)
-
-    best = None
-    for kept in ((0, 1, 2), (0, 2), (1, 2), (0, 1), (2,), (0,), (1,)):
-        columns = list(kept)
-        solution, *_ = np.linalg.lstsq(basis[:, columns] / norm[columns], np.ones_like(f), rcond=None)
-        terms = np.zeros(3)
-        terms[columns] = solution / norm[columns]
-        if np.any(terms < 0):
-            continue
-        error = np.sum((basis @ terms - 1) ** 2)
-        if best is None or error < best[0]:
-            best = (error, terms)
-    if best is None:
-        raise ModelError("no fit of the noise spectrum has all terms positive")
-    return tuple(best[1])
+    return (frequency[inside], *(spectrum[inside] for spectrum in spectra))
 
 
-def fit_input_noise(frequency, density_small, density_large, sensor_small, sensor_large, band):
+def fit_input_noise(frequency, density_small, density_large, sensor_small, sensor_large, band, series_band=None):
     """i_n, e_n, A_f and the amplifier's input capacitance, from two sensors.
 
-    The input-referred spectrum is S(f) = i_n^2 + (2 pi f C)^2 (e_n^2 + A_f/f),
-    C being the sensor plus the amplifier. The f^2 term grows with the sensor
-    as (C_sensor + C_amplifier)^2, which separates e_n from C.
+    The input-referred spectrum is S(f) = i_n^2 + (2 pi f C)^2 e_n^2(f), with
+    e_n^2(f) = e_n^2 + A_f/f and C the sensor plus the amplifier. The
+    difference of the two sensors' spectra holds the series noise alone,
+    D(f) = (2 pi f)^2 e_n^2(f) (C_large^2 - C_small^2), so over band
+    S_small = i_n^2 + r D with r = C_small^2 / (C_large^2 - C_small^2).
+    r gives the amplifier's capacitance, and D/(2 pi f)^2 the series
+    spectrum, whose white and 1/f terms are fitted over series_band.
+    Every fit weights its points by the inverse of the measured value.
     """
-    a_small, c_small, b_small = spectrum_terms(frequency, density_small, band)
-    _, _, b_large = spectrum_terms(frequency, density_large, band)
+    frequency = np.asarray(frequency, float)
+    small = np.asarray(density_small, float) ** 2
+    large = np.asarray(density_large, float) ** 2
+    if np.any(small <= 0) or np.any(large <= 0):
+        raise ModelError("the noise spectrum is not positive")
+    difference = large - small
 
-    voltage_density = (np.sqrt(b_large) - np.sqrt(b_small)) / (2 * np.pi * (sensor_large - sensor_small))
-    if not voltage_density > 0:
+    f, s, d = in_band(frequency, band, small, difference)
+    current, ratio = nonnegative_fit(np.vstack([np.ones_like(f), d]).T / s[:, None], np.ones_like(f))
+    if not ratio > 0:
         raise ModelError("the series noise does not grow with the sensor capacitance")
-    total = np.sqrt(b_small) / (2 * np.pi * voltage_density)
 
-    return InputNoise(current=a_small,
-                      voltage=voltage_density ** 2,
-                      flicker=c_small / (2 * np.pi * total) ** 2,
-                      amplifier=total - sensor_small)
+    # r = x^2 / (2 x step + step^2), x the small sensor's total capacitance
+    step = sensor_large - sensor_small
+    total = step * (ratio + np.sqrt(ratio ** 2 + ratio))
+
+    f, d = in_band(frequency, series_band or band, difference)
+    series = d / ((2 * np.pi * f) ** 2 * (2 * total * step + step ** 2))
+    if np.any(series <= 0):
+        raise ModelError("the series noise does not grow with the sensor capacitance")
+    voltage, flicker = nonnegative_fit(np.vstack([np.ones_like(f), 1 / f]).T / series[:, None], np.ones_like(f))
+
+    return InputNoise(current=current, voltage=voltage, flicker=flicker, amplifier=total - sensor_small)
 
 
 # ----------------------------------------------------------------------------
