@@ -55,17 +55,17 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - M1 drawn ten times too narrow still leaves ENC under 1000 e, so that fault is not caught.
      - serious
      - The planted fault is M1's bias mirror at a tenth of its ratio (the local diode drawn ten times too wide), which collapses M1's current.
-     - fault input_bias against the enc row
+     - faults input_bias against the enc row and input_bias_model against the model's own ENC row
    * - R9
      - The model takes its noise from the charge amplifier only and misses the shaper's own noise.
      - minor
-     - The model carries the shaper's .noise as a term of its own.
-     - model row enc_error_pct (the model is not built yet, listed as pending)
+     - The model carries the shaper's .noise as a term of its own, from a run of the shaper block loaded at sum by the front's admittance.
+     - model row model_enc (enc_error_pct) at every corner; the model bench prints enc_amplifier_e and enc_shaper_e
    * - R10
      - The power budget left bias branches out.
      - minor
      - Every branch is budgeted, 300 uW at most at tt.
-     - power row
+     - power row; the datasheet's table of power per branch
 
 2. Findings on the first cut
 ============================
