@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners crossings headroom-devices clean
+.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners crossings headroom-devices power-split clean
 
 # the channel at the typical corner
 sim:
@@ -27,6 +27,7 @@ measure-tests:
 	python3 tools/headroom_devices.py --check
 	sh tests/run_measure_tests.sh
 	python3 tests/run_noise_shares_tests.py
+	python3 tests/run_power_split_tests.py
 
 # known-answer tests of the Python model in model/
 model-tests:
@@ -64,6 +65,10 @@ corners: layout
 # every bench at the corner crossings, recorded in doc/crossings.md
 crossings: layout
 	python3 tools/crossings.py
+
+# idle supply current per branch at tt, in build/datasheet/power_split.md
+power-split: layout
+	python3 tools/power_split.py
 
 clean:
 	rm -rf build
