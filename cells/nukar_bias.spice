@@ -51,11 +51,11 @@ xst   pgm   iref  vbg   vss   sky130_fd_pr__nfet_01v8      w=2    l=1          a
 xrvb  vbg   vbn   vss   sky130_fd_pr__res_high_po   w=0.35  l=1002.75
 xcvb  vss   vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
-* PMOS load bias, 2.5 uA into the vbp diode
+* PMOS load bias, 2.4 uA into the vbp diode
 xnp   vbpd  vbg   vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
 xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 
-* cascode bias at 1.5 uA, a long diode for V_GS plus the fold headroom
+* cascode bias at 1.4 uA, a long diode for V_GS plus the fold headroom
 xpc   vbncd vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=4    nf=3  ad=4.64  as=4.64  pd=33.2  ps=33.2
 xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         ad=0.122 as=0.122 pd=1.42  ps=1.42
 
@@ -74,7 +74,7 @@ xrgc  vbncd vbnc  vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
 * M1 replica, 2 of M1's fingers at M1's current density
-* The sink takes 0.27 uA more than the replica carries, which is what the
+* The sink takes 0.28 uA less than the replica carries, the current that the
 * feedback replica draws from vref.
 xmr   vref  vref  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.65 nf=2  ad=2.17  as=2.17  pd=15.9  ps=15.9
 xnr   vref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.43 l=2          ad=0.125 as=0.125 pd=1.44  ps=1.44

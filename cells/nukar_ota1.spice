@@ -31,6 +31,6 @@ xm13 vbpx   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=20   l=1   nf=5  ad=2.9 
 xm18 vbp    vbpc   vbpx   vdd sky130_fd_pr__pfet_01v8 w=20   l=0.5 nf=4  ad=2.9    as=4.35   pd=23.2  ps=34.8    $ as xm6, so xm13 sees xm4's vsd
 xm14 vbpc   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 1 uA for vbpc
 xm15 vbpc   vbpc   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.53 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ l splits the room between xm4 and xm7
-xm16 vbnc   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=5    l=1   nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58   $ 1 uA for vbnc
+xm16 vbnc   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=5    l=1   nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58   $ 0.6 uA for vbnc
 xm17 vbnc   vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=13  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ long diode, 100 mV for the mirror at ff 0 C
 .ends nukar_ota1
