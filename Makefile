@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test bar-tests measure-tests layout layout-png signoff corners crossings headroom-devices clean
+.PHONY: sim test bar-tests measure-tests layout layout-png signoff corners crossings datasheet headroom-devices clean
 
 # the channel at the typical corner
 sim:
@@ -60,6 +60,10 @@ corners: layout
 # every bench at the corner crossings, recorded in doc/crossings.md
 crossings: layout
 	python3 tools/crossings.py
+
+# plots of the datasheet in doc/, from the model bench, hand decks and corner runs
+datasheet: layout
+	python3 tools/datasheet.py
 
 clean:
 	rm -rf build
