@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners crossings headroom-devices power-split clean
+.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners crossings datasheet doc-tables headroom-devices power-split clean
 
 # the channel at the typical corner
 sim:
@@ -69,6 +69,15 @@ crossings: layout
 # idle supply current per branch at tt, in build/datasheet/power_split.md
 power-split: layout
 	python3 tools/power_split.py
+
+# the datasheet's plots and tables, after make signoff
+datasheet: layout power-split
+	python3 tools/datasheet.py
+	python3 tools/doc_tables.py
+
+# the results tables of the README and the datasheet, after make signoff
+doc-tables:
+	python3 tools/doc_tables.py
 
 clean:
 	rm -rf build
