@@ -230,8 +230,8 @@ def main():
               (DATASHEET, "rate", rate_table),
               (DATASHEET, "trim", trim_table),
               (DATASHEET, "power", power_table)]
-    for path, name, make in blocks:
-        text = make()
+    texts = [(path, name, make()) for path, name, make in blocks]
+    for path, name, text in texts:
         if arguments.print:
             print(f"{path.name} {name}:\n{text}\n")
         else:
