@@ -203,7 +203,10 @@ def trim_table():
 def power_table():
     if not POWER.is_file():
         fail(f"{POWER} is missing; run make power-split first")
-    return POWER.read_text().strip()
+    table = [line for line in POWER.read_text().splitlines() if line.startswith("|")]
+    if len(table) < 4 or "total" not in table[-1]:
+        fail(f"{POWER} holds no branch table with a total")
+    return "\n".join(table)
 
 
 # ----------------------------------------------------------------------------

@@ -69,3 +69,16 @@ With the faster charge loop, the 20 fC edge reached OTA1 sooner and harder, and 
 ## 17. Copy offset at ff 70 C after the wider M1
 
 The wider M1 raised V_in by 60 to 70 mV at every corner. At ff 70 C the level-shift source xmlo reached the edge of triode at rest, OTA1 had to source the missing tap current, and V(sum) - V(in) rose to 7.6 mV against 5 mV. The sink at v1 was rebalanced and xmlo given its room (note 14), and the offset is 3.25 mV at worst and 4.04 mV over the mismatch run.
+
+## 18. Model's 1/f term fitted below zero
+
+The first fit took i_n, e_n and A_f from each input-referred spectrum of the charge amplifier block as S = a + c f + b f^2 over 0.005/T_p to 1/T_p. The 1/f coefficient came out negative at every corner, because the bias lines' filtered noise lifts the spectrum near 30 kHz and falls off faster than 1/f, and the fit then dropped the 1/f term. The fit now works on the difference of the 3 and 5 pF spectra, which holds the series noise alone. The 3 pF spectrum against that difference gives i_n and the amplifier's capacitance, and the series spectrum's white and 1/f terms are fitted from 1/(20 T_p) upwards. A_f is now 3.0 to 3.3e-12 V^2 (about 80 e), close to the 1/f share of the fold sink in the whole channel's noise listing.
+
+## 19. Shaper block loaded by the front's low-frequency capacitance
+
+The shaper block first saw the front as its admittance at 1 kHz (0.48 pF with 3.9 uS). That gave 494 e of shaper noise against 473 e for the same devices in the whole channel at tt, because the charge loop's output impedance rises above a few MHz and the admittance falls to about 0.22 pF. The load is now the admittance at 1/(pi T_p), the shaper's own corner, and the shaper term is 470 e at tt.
+
+## 20. Pile-up baseline read at the arrival itself
+
+The model read the baseline 1e-15 s before each arrival. Past about 16 s of simulated arrivals that is less than half a floating-point step, so the time rounded onto the arrival and the baseline held the arriving pulse. It showed in a slowed-down test case of Campbell's theorem. The baseline is now read one floating-point step before each arrival.
+
