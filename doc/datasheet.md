@@ -35,8 +35,8 @@ The channel's pins are those of nukar_channel. The table below lists them.
 
 | Pin | Direction | Function |
 |---|---|---|
-| in | input | sensor strip, DC-coupled; rests one V_SG of M1 below vdd |
-| shout | output | shaped pulse, falling with positive input charge; rests 0.35 to 0.5 V below vdd |
+| in | input | sensor strip, DC-coupled, resting one V_SG of M1 below vdd |
+| shout | output | shaped pulse, falling with the input charge, resting 0.3 to 0.5 V below vdd |
 | iref | input | bias reference, 10 uA fed into the pin from vdd by an external source |
 | trim3 to trim0 | input | peaking-time trim code, static CMOS levels, trim3 the most significant |
 | vdd | supply | 1.8 V |
@@ -44,7 +44,7 @@ The channel's pins are those of nukar_channel. The table below lists them.
 
 ## 4. Operating conditions
 
-Every figure of this datasheet holds under the conditions below unless a figure names others.
+Every figure of this datasheet was simulated under the conditions below, unless its section names others.
 
 | Parameter | Value |
 |---|---|
