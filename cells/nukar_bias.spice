@@ -56,8 +56,10 @@ xnp   vbpd  vbg   vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          a
 xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
 
 * cascode bias at 1.4 uA, a long diode for V_GS plus the fold headroom
+* Its strong-inversion V_GS falls with the generator current at the high
+* resistor corner, so it is long enough to leave the fold sink its room there.
 xpc   vbncd vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=4    nf=3  ad=4.64  as=4.64  pd=33.2  ps=33.2
-xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=16         ad=0.122 as=0.122 pd=1.42  ps=1.42
+xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=18         ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * fold sink mirror diode, half a unit at 2.4 uA with 38 times the degeneration
 xmq   nd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5

@@ -38,47 +38,47 @@ The table below gives every row of signoff/nukar.toml: the specification's rows 
 | function | 84.3 mV | 81.3 mV (ss_0c) | at least 72 mV | met |
 | enc | 678 e | 737 e (ff_70c) | at most 1000 e | met |
 | enc_stretch | 678 e | 737 e (ff_70c) | at most 700 e | stretch, missed |
-| peaking_time | 49.6 ns | 57.3 ns (ss_0c) | 42.5 to 57.5 ns | met |
-| undershoot | 0.0383 / 0.0191 % | 0.0532 % (ff_0c 0 nA) | at most 2 % | met |
+| peaking_time | 49.5 ns | 57.3 ns (ss_0c) | 42.5 to 57.5 ns | met |
+| undershoot | 0.0383 / 0.0191 % | 0.0529 % (ff_0c 0 nA) | at most 2 % | met |
 | undershoot_mismatch |  | 0.102 % (tt 100 nA, sample 16), 25 samples | at most 2 % | met |
 | baseline_shift | 112 mV | 128 mV (ss_70c) | at most 300 mV | met |
-| gain_shift | 0.524 % | 1.84 % (ff_70c) | at most 5 % | met |
+| gain_shift | 0.531 % | 1.80 % (ff_70c) | at most 5 % | met |
 | gain | 21.1 / 21.2 mV/fC | 20.3 mV/fC (ss_0c) | at least 18 mV/fC | met |
-| inl | 0.111 / 0.0511 % | 0.300 % (ff_70c 0 nA) | at most 1 % | met |
+| inl | 0.112 / 0.0515 % | 0.294 % (ff_70c 0 nA) | at most 1 % | met |
 | power | 341 uW | 341 uW (tt) | at most 500 uW | met |
-| model_enc | 0.215 % | 0.597 % (ss_0c) | at most 10 % | met |
+| model_enc | 0.212 % | 0.593 % (ss_0c) | at most 10 % | met |
 | rate_peak_shift | 5.19 % | 5.84 % (ss_0c) | at most 1 % | stretch, missed |
-| pm_csa | 104 deg | 99.5 deg (ss_70c) | at least 60 deg | met |
-| pm_stage1 | 92.2 deg | 87.5 deg (ss_0c) | at least 60 deg | met |
+| pm_csa | 104 deg | 99.6 deg (ss_70c) | at least 60 deg | met |
+| pm_stage1 | 92.1 deg | 87.4 deg (ss_0c) | at least 60 deg | met |
 | pm_stage2 | 71.8 deg | 69.3 deg (ss_70c) | at least 60 deg | met |
 | replica_gate | 0.579 V | 0.282 V (ss_0c) | at least 0.15 V | met |
-| feedback_drop | 56.3 mV | 70.8 mV (ss_70c) | at most 150 mV | met |
+| feedback_drop | 56.6 mV | 71.2 mV (ss_70c) | at most 150 mV | met |
 | feedback_saturation | 281 nA | 207 nA (ss_0c) | at least 200 nA | met |
-| copy_offset | 2.40 mV | 3.25 mV (ss_0c) | at most 5 mV | met |
-| copy_offset_mismatch |  | 4.04 mV (tt, sample 24), 25 samples | at most 5 mV | met |
-| headroom_csa | 123 mV | 115 mV (ff_0c) | at least 100 mV | met |
-| headroom_csa_peak | 108 mV | 101 mV (ff_0c) | at least 50 mV | met |
+| copy_offset | 2.42 mV | 3.27 mV (ss_0c) | at most 5 mV | met |
+| copy_offset_mismatch |  | 4.05 mV (tt, sample 24), 25 samples | at most 5 mV | met |
+| headroom_csa | 164 mV | 118 mV (ff_70c) | at least 100 mV | met |
+| headroom_csa_peak | 150 mV | 139 mV (ff_0c) | at least 50 mV | met |
 | headroom_replica | 444 mV | 230 mV (ss_0c) | at least 100 mV | met |
 | headroom_replica_peak | 444 mV | 211 mV (ss_0c) | at least 50 mV | met |
 | headroom_ota1 | 115 mV | 90.5 mV (ss_0c) | at least 100 mV | missed, pending |
-| headroom_ota1_peak | 92.2 mV | 41.6 mV (ss_70c) | at least 50 mV | missed, pending |
-| headroom_ota2 | 62.4 mV | -0.720 mV (ss_70c) | at least 100 mV | missed, pending |
-| headroom_ota2_peak | 50.1 mV | 39.8 mV (ss_70c) | at least 50 mV | missed, pending |
-| headroom_level_shift | 322 mV | 155 mV (ff_70c) | at least 100 mV | met |
-| headroom_level_shift_peak | 220 mV | 61.7 mV (ff_70c) | at least 50 mV | met |
-| headroom_bias | 356 mV | 167 mV (ss_70c) | at least 100 mV | met |
-| headroom_bias_peak | 356 mV | 167 mV (ss_70c) | at least 50 mV | met |
-| capacitor_overdrive | 184 mV | 47.4 mV (ss_0c) | at least 0 mV | met |
+| headroom_ota1_peak | 92.2 mV | 42.3 mV (ss_70c) | at least 50 mV | missed, pending |
+| headroom_ota2 | 61.8 mV | -1.44 mV (ss_70c) | at least 100 mV | missed, pending |
+| headroom_ota2_peak | 50.0 mV | 39.8 mV (ss_70c) | at least 50 mV | missed, pending |
+| headroom_level_shift | 323 mV | 157 mV (ff_70c) | at least 100 mV | met |
+| headroom_level_shift_peak | 221 mV | 63.0 mV (ff_70c) | at least 50 mV | met |
+| headroom_bias | 346 mV | 114 mV (ss_70c) | at least 100 mV | met |
+| headroom_bias_peak | 346 mV | 114 mV (ss_70c) | at least 50 mV | met |
+| capacitor_overdrive | 183 mV | 46.8 mV (ss_0c) | at least 0 mV | met |
 | poly_noise | 265 uV | 244 uV (ss_0c) | at least 1 uV | met |
 | noise_share_sum | 100 % | 100 % (tt) | 99 to 101 % | met |
 | power_budget | 341 uW | 341 uW (tt) | at most 350 uW | met |
-| model_own_enc | 679 e | 736 e (ff_70c) | at most 1000 e | met |
-| sensor_gain_change | 5.85 % | 6.28 % (ff_70c) | at most 5 % | missed, pending |
+| model_own_enc | 679 e | 737 e (ff_70c) | at most 1000 e | met |
+| sensor_gain_change | 5.83 % | 6.25 % (ff_70c) | at most 5 % | missed, pending |
 | powerup_pulse | 84.1 mV | 81.2 mV (ff_0c) | at least 72 mV | met |
-| powerup_peak | 49.5 ns | 42.8 ns (ff_70c) | 42.5 to 57.5 ns | met |
+| powerup_peak | 49.5 ns | 42.8 ns (ff_0c) | 42.5 to 57.5 ns | met |
 | generator_current | 1.14 uA | 0.939 uA (ss_0c) | 0.8 to 1.7 uA | met |
-| trim_order | 0.900 ns | 0.800 ns (ss_0c) | at least 0.1 ns | met |
-| trim_gain_spread | 0.256 % | 0.784 % (ss_0c) | at most 1 % | met |
+| trim_order | 1.00 ns | 0.800 ns (ss_0c) | at least 0.1 ns | met |
+| trim_gain_spread | 0.256 % | 0.786 % (ss_0c) | at most 1 % | met |
 <!-- end of results -->
 
 Two of the channel's own aims are not met. The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C: moving the level-shift tap to 0.62 of R1, which gives the level-shift source its room at ff 70 C, costs about 30 e there (design failure note 14). The sensor row (5 % for 1 pF) needs about 110 uA in M1, which does not fit the 350 uW budget (note 12).

@@ -69,47 +69,47 @@ The table below holds every row of the sign-off, the specification's first and t
 | the same at every corner | function | 84.3 mV | 81.3 mV (ss_0c) | at least 72 mV | met |
 | ENC with 3 pF and 100 nA leakage: .noise of the whole channel (extracted amplifier) over the transient gain | enc | 678 e | 737 e (ff_70c) | at most 1000 e | met |
 | stretch: ENC at the worst corner | enc_stretch | 678 e | 737 e (ff_70c) | at most 700 e | stretch, missed |
-| 4 fC, from the input charge's centroid to the output peak, trim code fixed at its typical value | peaking_time | 49.6 ns | 57.3 ns (ss_0c) | 42.5 to 57.5 ns | met |
-| largest excursion past the baseline after a 20 fC pulse, as a share of its peak | undershoot | 0.0383 / 0.0191 % | 0.0532 % (ff_0c 0 nA) | at most 2 % | met |
+| 4 fC, from the input charge's centroid to the output peak, trim code fixed at its typical value | peaking_time | 49.5 ns | 57.3 ns (ss_0c) | 42.5 to 57.5 ns | met |
+| largest excursion past the baseline after a 20 fC pulse, as a share of its peak | undershoot | 0.0383 / 0.0191 % | 0.0529 % (ff_0c 0 nA) | at most 2 % | met |
 | the same, over a fixed-seed mismatch run at the typical corner | undershoot_mismatch |  | 0.102 % (tt 100 nA, sample 16), 25 samples | at most 2 % | met |
 | output baseline moved by leakage from 0 to 100 nA | baseline_shift | 112 mV | 128 mV (ss_70c) | at most 300 mV | met |
-| gain at 4 fC moved by leakage from 0 to 100 nA | gain_shift | 0.524 % | 1.84 % (ff_70c) | at most 5 % | met |
+| gain at 4 fC moved by leakage from 0 to 100 nA | gain_shift | 0.531 % | 1.80 % (ff_70c) | at most 5 % | met |
 | gain at 4 fC, at 0 and at 100 nA leakage | gain | 21.1 / 21.2 mV/fC | 20.3 mV/fC (ss_0c) | at least 18 mV/fC | met |
-| largest residual from the best-fit line over 0.5 to 20 fC, as a share of the full-scale output | inl | 0.111 / 0.0511 % | 0.300 % (ff_70c 0 nA) | at most 1 % | met |
+| largest residual from the best-fit line over 0.5 to 20 fC, as a share of the full-scale output | inl | 0.112 / 0.0515 % | 0.294 % (ff_70c 0 nA) | at most 1 % | met |
 | idle supply power, bench reference included, from a transient | power | 341 uW | 341 uW (tt) | at most 500 uW | met |
-| the model's ENC from block .noise coefficients against the transistors' ENC | model_enc | 0.215 % | 0.597 % (ss_0c) | at most 10 % | met |
+| the model's ENC from block .noise coefficients against the transistors' ENC | model_enc | 0.212 % | 0.593 % (ss_0c) | at most 10 % | met |
 | stretch: mean peak shift at a 1 MHz Poisson rate, on the model | rate_peak_shift | 5.19 % | 5.84 % (ss_0c) | at most 1 % | stretch, missed |
-| phase margin of the charge amplifier's loop with the 3 pF sensor | pm_csa | 104 deg | 99.5 deg (ss_70c) | at least 60 deg | met |
-| phase margin of the first shaper stage's loop | pm_stage1 | 92.2 deg | 87.5 deg (ss_0c) | at least 60 deg | met |
+| phase margin of the charge amplifier's loop with the 3 pF sensor | pm_csa | 104 deg | 99.6 deg (ss_70c) | at least 60 deg | met |
+| phase margin of the first shaper stage's loop | pm_stage1 | 92.1 deg | 87.4 deg (ss_0c) | at least 60 deg | met |
 | phase margin of the second shaper stage's loop with the 1 pF load | pm_stage2 | 71.8 deg | 69.3 deg (ss_70c) | at least 60 deg | met |
 | Mf's gate from its replica, above vss | replica_gate | 0.579 V | 0.282 V (ss_0c) | at least 0.15 V | met |
-| V_SD of Mf carrying 100 nA | feedback_drop | 56.3 mV | 70.8 mV (ss_70c) | at most 150 mV | met |
+| V_SD of Mf carrying 100 nA | feedback_drop | 56.6 mV | 71.2 mV (ss_70c) | at most 150 mV | met |
 | Mf's saturation current at its gate drive, from the replica | feedback_saturation | 281 nA | 207 nA (ss_0c) | at least 200 nA | met |
-| |V(sum) - V(in)|, worst of 0 and 100 nA | copy_offset | 2.40 mV | 3.25 mV (ss_0c) | at most 5 mV | met |
-| the same over the fixed-seed mismatch run of the undershoot row | copy_offset_mismatch |  | 4.04 mV (tt, sample 24), 25 samples | at most 5 mV | met |
-| least V_DS - V_DSAT at rest, 0 and 100 nA: charge amplifier (M1, fold sink, cascode, load) | headroom_csa | 123 mV | 115 mV (ff_0c) | at least 100 mV | met |
-| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: charge amplifier (M1, fold sink, cascode, load) | headroom_csa_peak | 108 mV | 101 mV (ff_0c) | at least 50 mV | met |
+| |V(sum) - V(in)|, worst of 0 and 100 nA | copy_offset | 2.42 mV | 3.27 mV (ss_0c) | at most 5 mV | met |
+| the same over the fixed-seed mismatch run of the undershoot row | copy_offset_mismatch |  | 4.05 mV (tt, sample 24), 25 samples | at most 5 mV | met |
+| least V_DS - V_DSAT at rest, 0 and 100 nA: charge amplifier (M1, fold sink, cascode, load) | headroom_csa | 164 mV | 118 mV (ff_70c) | at least 100 mV | met |
+| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: charge amplifier (M1, fold sink, cascode, load) | headroom_csa_peak | 150 mV | 139 mV (ff_0c) | at least 50 mV | met |
 | least V_DS - V_DSAT at rest, 0 and 100 nA: Mf's replica and its sink mirror | headroom_replica | 444 mV | 230 mV (ss_0c) | at least 100 mV | met |
 | least V_DS - V_DSAT over a 20 fC pulse at 100 nA: Mf's replica and its sink mirror | headroom_replica_peak | 444 mV | 211 mV (ss_0c) | at least 50 mV | met |
 | least V_DS - V_DSAT at rest, 0 and 100 nA: OTA1, every device | headroom_ota1 | 115 mV | 90.5 mV (ss_0c) | at least 100 mV | missed, pending |
-| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: OTA1, every device | headroom_ota1_peak | 92.2 mV | 41.6 mV (ss_70c) | at least 50 mV | missed, pending |
-| least V_DS - V_DSAT at rest, 0 and 100 nA: OTA2, every device | headroom_ota2 | 62.4 mV | -0.720 mV (ss_70c) | at least 100 mV | missed, pending |
-| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: OTA2, every device | headroom_ota2_peak | 50.1 mV | 39.8 mV (ss_70c) | at least 50 mV | missed, pending |
-| least V_DS - V_DSAT at rest, 0 and 100 nA: level-shift source, its replica and the sink at v1 | headroom_level_shift | 322 mV | 155 mV (ff_70c) | at least 100 mV | met |
-| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: level-shift source, its replica and the sink at v1 | headroom_level_shift_peak | 220 mV | 61.7 mV (ff_70c) | at least 50 mV | met |
-| least V_DS - V_DSAT at rest, 0 and 100 nA: bias generator and mirrors | headroom_bias | 356 mV | 167 mV (ss_70c) | at least 100 mV | met |
-| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: bias generator and mirrors | headroom_bias_peak | 356 mV | 167 mV (ss_70c) | at least 50 mV | met |
-| lowest gate-capacitor overdrive less 400 mV, at rest | capacitor_overdrive | 184 mV | 47.4 mV (ss_0c) | at least 0 mV | met |
+| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: OTA1, every device | headroom_ota1_peak | 92.2 mV | 42.3 mV (ss_70c) | at least 50 mV | missed, pending |
+| least V_DS - V_DSAT at rest, 0 and 100 nA: OTA2, every device | headroom_ota2 | 61.8 mV | -1.44 mV (ss_70c) | at least 100 mV | missed, pending |
+| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: OTA2, every device | headroom_ota2_peak | 50.0 mV | 39.8 mV (ss_70c) | at least 50 mV | missed, pending |
+| least V_DS - V_DSAT at rest, 0 and 100 nA: level-shift source, its replica and the sink at v1 | headroom_level_shift | 323 mV | 157 mV (ff_70c) | at least 100 mV | met |
+| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: level-shift source, its replica and the sink at v1 | headroom_level_shift_peak | 221 mV | 63.0 mV (ff_70c) | at least 50 mV | met |
+| least V_DS - V_DSAT at rest, 0 and 100 nA: bias generator and mirrors | headroom_bias | 346 mV | 114 mV (ss_70c) | at least 100 mV | met |
+| least V_DS - V_DSAT over a 20 fC pulse at 100 nA: bias generator and mirrors | headroom_bias_peak | 346 mV | 114 mV (ss_70c) | at least 50 mV | met |
+| lowest gate-capacitor overdrive less 400 mV, at rest | capacitor_overdrive | 183 mV | 46.8 mV (ss_0c) | at least 0 mV | met |
 | output noise of R1's fixed bar in the enc run, so a silent poly model fails | poly_noise | 265 uV | 244 uV (ss_0c) | at least 1 uV | met |
 | the blocks' shares of the output noise power add up, so no source is left out of a block | noise_share_sum | 100 % | 100 % (tt) | 99 to 101 % | met |
 | idle supply power, bench reference included, within the 350 uW budget | power_budget | 341 uW | 341 uW (tt) | at most 350 uW | met |
-| the model's own ENC, from block .noise coefficients and shape factors, held to the specification's 1000 e | model_own_enc | 679 e | 736 e (ff_70c) | at most 1000 e | met |
-| 4 fC gain at 2 and 4 pF of sensor against 3 pF, the larger move | sensor_gain_change | 5.85 % | 6.28 % (ff_70c) | at most 5 % | missed, pending |
+| the model's own ENC, from block .noise coefficients and shape factors, held to the specification's 1000 e | model_own_enc | 679 e | 737 e (ff_70c) | at most 1000 e | met |
+| 4 fC gain at 2 and 4 pF of sensor against 3 pF, the larger move | sensor_gain_change | 5.83 % | 6.25 % (ff_70c) | at most 5 % | missed, pending |
 | 4 fC pulse height 100 us after the supply ramp starts from 0 V | powerup_pulse | 84.1 mV | 81.2 mV (ff_0c) | at least 72 mV | met |
-| peaking time of that pulse | powerup_peak | 49.5 ns | 42.8 ns (ff_70c) | 42.5 to 57.5 ns | met |
+| peaking time of that pulse | powerup_peak | 49.5 ns | 42.8 ns (ff_0c) | 42.5 to 57.5 ns | met |
 | constant-gm generator branch current, settled after power-up (n UT ln 8 / R moves from 0.94 to 1.46 uA over the corners) | generator_current | 1.14 uA | 0.939 uA (ss_0c) | 0.8 to 1.7 uA | met |
-| smaller of the peaking-time steps from code 0 to 8 and from 8 to 15 | trim_order | 0.900 ns | 0.800 ns (ss_0c) | at least 0.1 ns | met |
-| 4 fC gain over codes 0, 8 and 15, highest less lowest over their mean | trim_gain_spread | 0.256 % | 0.784 % (ss_0c) | at most 1 % | met |
+| smaller of the peaking-time steps from code 0 to 8 and from 8 to 15 | trim_order | 1.00 ns | 0.800 ns (ss_0c) | at least 0.1 ns | met |
+| 4 fC gain over codes 0, 8 and 15, highest less lowest over their mean | trim_gain_spread | 0.256 % | 0.786 % (ss_0c) | at most 1 % | met |
 <!-- end of results -->
 
 The drawn core has a sign-off of its own, `signoff run signoff/nukar_front.toml`. It passes DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds the charge loop's phase margin on the extracted core at every corner.
@@ -134,23 +134,23 @@ The table below gives the model's inputs and terms at the five corners, from the
 <!-- generated by tools/doc_tables.py: model -->
 | Quantity | Unit | tt | ss_0c_1v70 | ss_70c_1v70 | ff_0c_1v90 | ff_70c_1v90 |
 |---|---|---|---|---|---|---|
-| peaking time T_p | ns | 49.3 | 56.3 | 55.3 | 42.8 | 42.8 |
-| F_i |  | 0.379 | 0.374 | 0.374 | 0.387 | 0.391 |
-| F_v |  | 1.20 | 1.22 | 1.21 | 1.17 | 1.16 |
+| peaking time T_p | ns | 49.3 | 56.3 | 55.3 | 42.8 | 42.4 |
+| F_i |  | 0.379 | 0.374 | 0.374 | 0.387 | 0.395 |
+| F_v |  | 1.20 | 1.22 | 1.21 | 1.18 | 1.15 |
 | F_vf |  | 3.28 | 3.30 | 3.30 | 3.27 | 3.26 |
 | ballistic deficit of the 5 ns signal |  | 0.998 | 0.998 | 0.998 | 0.997 | 0.997 |
-| i_n | pA/rtHz | 0.276 | 0.261 | 0.271 | 0.283 | 0.292 |
+| i_n | pA/rtHz | 0.276 | 0.261 | 0.270 | 0.282 | 0.292 |
 | e_n | nV/rtHz | 3.35 | 3.30 | 3.71 | 3.05 | 3.45 |
-| A_f | 1e-12 V2 | 3.03 | 3.27 | 3.14 | 2.97 | 3.29 |
-| C, sensor and amplifier | pF | 4.09 | 4.03 | 4.15 | 4.07 | 4.20 |
-| parallel term | e | 236 | 237 | 243 | 228 | 237 |
-| series term | e | 422 | 386 | 450 | 408 | 473 |
-| 1/f term | e | 80.7 | 82.8 | 83.5 | 79.4 | 86.2 |
-| charge amplifier | e | 490 | 461 | 519 | 474 | 536 |
-| shaper's own noise | e | 470 | 443 | 488 | 466 | 505 |
-| model ENC | e | 679 | 639 | 712 | 665 | 736 |
-| transistor ENC | e | 678 | 635 | 709 | 665 | 737 |
-| model less transistors | % | 0.215 | 0.597 | 0.387 | 0.0145 | -0.0852 |
+| A_f | 1e-12 V2 | 3.09 | 3.33 | 3.17 | 3.03 | 3.35 |
+| C, sensor and amplifier | pF | 4.09 | 4.03 | 4.15 | 4.07 | 4.21 |
+| parallel term | e | 236 | 237 | 243 | 227 | 236 |
+| series term | e | 423 | 387 | 451 | 408 | 474 |
+| 1/f term | e | 81.6 | 83.6 | 84.0 | 80.3 | 87.0 |
+| charge amplifier | e | 491 | 461 | 519 | 474 | 537 |
+| shaper's own noise | e | 470 | 443 | 488 | 466 | 504 |
+| model ENC | e | 679 | 639 | 712 | 665 | 737 |
+| transistor ENC | e | 678 | 635 | 710 | 665 | 737 |
+| model less transistors | % | 0.212 | 0.593 | 0.389 | 0.0112 | -0.116 |
 <!-- end of model -->
 
 ### 6.2 ENC against sensor capacitance
@@ -180,7 +180,7 @@ Under Poisson arrivals of 4 fC signals the model superposes the simulated 4 fC r
 | 0.2 MHz | 0.829 mV | 0.990 % | 8.32 % |
 | 0.5 MHz | 2.35 mV | 2.47 % | 13.0 % |
 | 1 MHz | 4.91 mV | 5.19 % | 18.7 % |
-| 1.5 MHz | 7.16 mV | 8.01 % | 23.3 % |
+| 1.5 MHz | 7.17 mV | 8.00 % | 23.2 % |
 | 2 MHz | 9.34 mV | 10.9 % | 27.2 % |
 <!-- end of rate -->
 
@@ -225,11 +225,11 @@ The code switches binary-weighted segments of R4 and R5 together, at OTA2's inve
 <!-- generated by tools/doc_tables.py: trim -->
 | Corner | Code 0 | Code 8 | Code 15 | Gain, code 0 / 8 / 15 |
 |---|---|---|---|---|
-| tt | 48.4 ns | 49.6 ns | 50.5 ns | 21.0 / 21.0 / 21.0 mV/fC |
+| tt | 48.4 ns | 49.5 ns | 50.5 ns | 21.0 / 21.0 / 21.0 mV/fC |
 | ss_0c_1v70 | 56.3 ns | 57.3 ns | 58.1 ns | 20.1 / 20.3 / 20.3 mV/fC |
-| ss_70c_1v70 | 55.7 ns | 57.0 ns | 58.0 ns | 21.6 / 21.6 / 21.6 mV/fC |
-| ff_0c_1v90 | 41.8 ns | 42.9 ns | 43.8 ns | 20.4 / 20.4 / 20.3 mV/fC |
-| ff_70c_1v90 | 41.6 ns | 42.7 ns | 43.7 ns | 21.4 / 21.4 / 21.3 mV/fC |
+| ss_70c_1v70 | 55.7 ns | 57.0 ns | 58.0 ns | 21.6 / 21.6 / 21.5 mV/fC |
+| ff_0c_1v90 | 41.8 ns | 42.9 ns | 43.7 ns | 20.4 / 20.4 / 20.3 mV/fC |
+| ff_70c_1v90 | 41.5 ns | 42.7 ns | 43.7 ns | 21.5 / 21.4 / 21.3 mV/fC |
 <!-- end of trim -->
 
 ## 11. Unmodelled terms

@@ -82,3 +82,14 @@ The shaper block first saw the front as its admittance at 1 kHz (0.48 pF with 3.
 
 The model read the baseline 1e-15 s before each arrival. Past about 16 s of simulated arrivals that is less than half a floating-point step, so the time rounded onto the arrival and the baseline held the arriving pulse. It showed in a slowed-down test case of Campbell's theorem. The baseline is now read one floating-point step before each arrival.
 
+## 21. Fold sink's room at the high-resistor crossing
+
+With ff transistors at 1.9 V, 70 C and high passives, the charge amplifier's fold sink kept only 70 mV above saturation at rest. vbnc comes from a long diode in strong inversion, whose V_GS follows the generator current down at the high resistor corner: vbnc fell from 1.41 to 1.27 V against the signed ff 70 C corner, and fold from 0.80 to 0.69 V over a source node at 0.42 V. The diode xnc is now 18 um long instead of 16, which lifts vbnc by about 48 mV at tt. The crossing keeps 108 mV, and every signed corner 118 mV or more. The cost is the room of the cascode-bias source xpc at ss 70 C (167 to 114 mV) and under 1 e of ENC.
+
+## 22. Level-shift source at the high-resistor crossing
+
+At the same crossing the level-shift source xmlo keeps 45 mV at the 20 fC peak against 50, because only V_SG(M1), about 0.23 V, lies above the tap. Three attempts moved the tap from 0.62 to 0.70 of R1, where it follows less of v1's swing, and were run with the dc bench at the five corners and three crossings. The tap alone gave 68 mV, but v1 rested lower, C1's overdrive at ss 0 C fell from 47 to 35 mV and OTA2's load cascode lost 13 mV at ss 70 C. With xmls and xmrd at 14.7 um and xmsk at 12.55 um, v1 kept its rest and the crossing 69 mV, while OTA2's rest room stayed 6 mV lower. With xmlr at 45 um as well, shout kept its rest and every other headroom stayed within 3 mV of before, at 68 mV for the crossing. The full sign-off of that last design gave ENC 7 e higher at tt and 12 e higher at ff 70 C (749 e), a peaking time of 42.5 ns at ff 70 C (the band's edge) and a copy offset of 4.4 mV over the mismatch run. The signed rows lose margin for a crossing beyond them, so the tap stays at 0.62 and the crossing is listed. The first attempt, with v1 resting lower, also lifted OTA1's output cascode at the 20 fC peak at ff 70 C, 1.7 V and low passives from -19 to -0.6 mV. With v1 restored it was -16 mV, so that crossing needs v1 lower, against C1's overdrive at ss 0 C (note 15).
+
+## 23. Peaking time at the passive crossings
+
+With ss transistors at 1.7 V, 0 C and low passives, the peaking time is 42.1 ns, and with ff transistors at 1.9 V, 70 C and high passives it is 59.3 ns. The trim bench at both crossings gives 41.3, 42.1 and 42.6 ns for codes 0, 8 and 15 at the first and 57.5, 59.3 and 60.7 ns at the second. No single code holds both, and with the code fixed at 8 the res_high_po corner with its temperature coefficient moves every time constant by about 16 % each way, beyond the band of 15 %. A code chosen for each chip holds both crossings (code 15 at the first, code 0 at the second, the latter at the band's edge).
