@@ -14,6 +14,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+import casework  # noqa: E402
 from model import nukar  # noqa: E402
 
 E = math.e
@@ -32,13 +34,7 @@ def first(*reasons):
 
 
 def raises(call, *words):
-    """A reason for failing unless call raises ModelError with every word in its message."""
-    try:
-        call()
-    except nukar.ModelError as error:
-        missing = [word for word in words if word not in str(error)]
-        return f"message '{error}' lacks {missing}" if missing else None
-    return "no ModelError"
+    return casework.raises(call, nukar.ModelError, *words)
 
 
 # ----------------------------------------------------------------------------
@@ -314,29 +310,9 @@ def test_impulse_no_baseline():
 
 # ----------------------------------------------------------------------------
 def main():
-    listed = CASES / "known_misses"
-    misses = {line.strip() for line in listed.read_text().splitlines()} if listed.is_file() else set()
-    passed = failed = missed = 0
-    for name, case in globals().items():
-        if not (name.startswith("test_") and callable(case)):
-            continue
-        name = "model_" + name.removeprefix("test_")
-        try:
-            reason = case()
-        except Exception as error:  # a case that crashes fails, and the rest still run
-            reason = f"{type(error).__name__}: {error}"
-        if reason is None:
-            passed += 1
-            print(f"PASS {name}")
-        elif name in misses:
-            missed += 1
-            print(f"MISS {name} (listed in tests/cases/known_misses): {reason}")
-        else:
-            failed += 1
-            print(f"FAIL {name}: {reason}")
-    print(f"known misses: {missed}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    cases = [("model_" + name.removeprefix("test_"), case) for name, case in globals().items()
+             if name.startswith("test_") and callable(case)]
+    return casework.run(cases)
 
 
 if __name__ == "__main__":

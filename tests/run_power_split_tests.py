@@ -10,6 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
+import casework  # noqa: E402
 import power_split  # noqa: E402
 
 # devices on vdd in power_split_tiny.spice and their readings
@@ -53,13 +55,7 @@ def tiny_devices():
 
 
 def raises(call, *words):
-    """A reason for failing unless call raises SplitError with every word in its message."""
-    try:
-        call()
-    except power_split.SplitError as error:
-        missing = [word for word in words if word not in str(error)]
-        return f"message '{error}' lacks {missing}" if missing else None
-    return "no SplitError"
+    return casework.raises(call, power_split.SplitError, *words)
 
 
 # ----------------------------------------------------------------------------
@@ -132,21 +128,7 @@ CASES_RUN = [
 
 
 def main():
-    passed = failed = 0
-    for case in CASES_RUN:
-        name = case.__name__.removeprefix("case_")
-        try:
-            reason = case()
-        except Exception as error:
-            reason = f"{type(error).__name__}: {error}"
-        if reason is None:
-            passed += 1
-            print(f"PASS {name}")
-        else:
-            failed += 1
-            print(f"FAIL {name}: {reason}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return casework.run([(case.__name__.removeprefix("case_"), case) for case in CASES_RUN])
 
 
 if __name__ == "__main__":
