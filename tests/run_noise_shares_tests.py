@@ -6,6 +6,9 @@ import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import casework  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "noise_shares.py"
 CASES = ROOT / "tests" / "cases"
@@ -31,22 +34,18 @@ def run(case):
     return result.returncode, figures, result.stderr.strip()
 
 
+def check(case, expected):
+    code, figures, message = run(case)
+    if expected is None:
+        good = code != 0 and not figures and message.startswith("noise_shares:")
+    else:
+        good = code == 0 and all(abs(figures.get(block, -1e9) - share) < 0.01 for block, share in expected.items())
+    return None if good else f"exit {code}, {figures}, {message}"
+
+
 def main():
-    passed = failed = 0
-    for case, expected in EXPECTED.items():
-        code, figures, message = run(case)
-        if expected is None:
-            good = code != 0 and not figures and message.startswith("noise_shares:")
-        else:
-            good = code == 0 and all(abs(figures.get(block, -1e9) - share) < 0.01 for block, share in expected.items())
-        if good:
-            passed += 1
-            print(f"PASS {case}")
-        else:
-            failed += 1
-            print(f"FAIL {case}: exit {code}, {figures}, {message}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return casework.run([(case, lambda case=case, expected=expected: check(case, expected))
+                         for case, expected in EXPECTED.items()])
 
 
 if __name__ == "__main__":
