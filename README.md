@@ -110,7 +110,7 @@ make corners     # doc/corners.md, the peaking-time split (outside CI)
 make crossings   # doc/crossings.md, every bench at the corner crossings (outside CI)
 ```
 
-`make test` first checks that every poly bar in `cells/` is at least 0.5 um long, runs the known-answer decks of the benches' figure code (tests/cases), checks that the dc bench's device lists (typed out by `tools/headroom_devices.py`) match the cells, runs the known-answer cases of the noise-share script, and runs the known-answer tests of the Python model (`tests/run_model_tests.py`: shape factors of ideal shapers, Campbell's theorem under Poisson arrivals, the ENC's scaling with each coefficient, the noise fit and unreadable simulator output). `.ci/run` installs the Debian packages it needs and calls `make test`.
+`make test` first checks that every poly bar in `cells/` is at least 0.5 um long, runs the known-answer decks of the benches' figure code (tests/cases), checks that the dc bench's device lists (typed out by `tools/headroom_devices.py`) match the cells, runs the known-answer cases of the noise-share script and of the power split's netlist reading, and runs the known-answer tests of the Python model (`tests/run_model_tests.py`: shape factors of ideal shapers, Campbell's theorem under Poisson arrivals, the ENC's scaling with each coefficient, the noise fit and unreadable simulator output). `.ci/run` installs the Debian packages it needs and calls `make test`.
 
 The planted faults are patches applied to a copy by signoff. The table below lists them.
 
