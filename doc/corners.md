@@ -4,7 +4,7 @@ This file is written by `make corners` (tools/corners.py) from `signoff sim` run
 
 ## 1. Split at tt
 
-Lengthening every poly bar of the shaper by 10 % raises a 100 um bar by 9.90 % and the peaking time from 49.60 ns to 51.90 ns. The share set by resistors and gate capacitors is therefore P = 23.22 ns and the share resting on transistors is A = 26.38 ns.
+Lengthening every poly bar of the shaper by 10 % raises a 100 um bar by 9.90 % and the peaking time from 49.50 ns to 51.90 ns. The share set by resistors and gate capacitors is therefore P = 24.23 ns and the share resting on transistors is A = 25.27 ns.
 
 ## 2. Extreme corners
 
@@ -12,7 +12,7 @@ The table below gives the peaking time at each extreme corner, with the passives
 
 | Corner | All | Passives alone | Transistors alone | rho | alpha | (alpha - rho) A |
 |---|---|---|---|---|---|---|
-| ss_70c_1v70 | 57.00 ns | 57.60 ns | 49.80 ns | +12.8 % | +16.8 % | +1.07 ns |
-| ff_0c_1v90 | 42.90 ns | 41.60 ns | 51.40 ns | -12.9 % | -14.0 % | -0.30 ns |
+| ss_70c_1v70 | 57.00 ns | 57.50 ns | 49.80 ns | +12.8 % | +17.4 % | +1.18 ns |
+| ff_0c_1v90 | 42.90 ns | 41.60 ns | 51.30 ns | -12.9 % | -13.7 % | -0.21 ns |
 
 Passives alone means tt transistors at 1.8 V and 27 C with the corner's resistor and capacitor files. Transistors alone means the corner's transistors, supply and temperature with typical passives, so the resistors' temperature term is in that column, not the other.
