@@ -145,7 +145,7 @@ def main():
     series_band = [edge / shape.peaking for edge in SERIES_BAND]
     noise = nukar.fit_input_noise(frequency, small[:, 0], large[:, 0], SENSOR, SENSOR_LARGE, band, series_band)
     parallel, series, flicker = nukar.enc_terms(noise, shape, SENSOR, ballistic)
-    amplifier = nukar.enc_amplifier(noise, shape, SENSOR, ballistic)
+    amplifier = nukar.enc_total(parallel, series, flicker)
     shaper = nukar.enc_shaper(shaper_rms, gain)
     enc = nukar.enc_total(amplifier, shaper)
     difference = (enc - enc_channel) / enc_channel * 100
@@ -154,7 +154,7 @@ def main():
     # Poisson arrivals of 4 fC, the impulse's own charge
     pulse = response * impulse_height
     rates = [nukar.pileup(t, pulse, rate, ARRIVALS, SEED) for rate in RATES]
-    peak_shift = nukar.pileup(t, pulse, PEAK_SHIFT_RATE, ARRIVALS, SEED).gain_error * 100
+    peak_shift = next(one for one in rates if one.rate == PEAK_SHIFT_RATE).gain_error * 100
 
     figures = {
         "enc_error_pct":       abs(difference),

@@ -226,26 +226,22 @@ def pulse_response(t, h, width, edge):
 # ----------------------------------------------------------------------------
 # Equivalent noise charge
 # ----------------------------------------------------------------------------
-def enc_amplifier(noise, shape, sensor, ballistic=1.0):
-    """ENC of the charge amplifier's input noise, in electrons.
+def enc_terms(noise, shape, sensor, ballistic=1.0):
+    """The parallel, series and 1/f parts of the charge amplifier's ENC, in electrons.
 
     ENC^2 q^2 = i_n^2 F_i T_p + e_n^2 F_v C^2/T_p + F_vf A_f C^2, divided by
     the ballistic deficit of the signal against an impulse.
     """
     c = noise.capacitance(sensor)
-    charge = (noise.current * shape.current * shape.peaking
-              + noise.voltage * shape.voltage * c ** 2 / shape.peaking
-              + shape.flicker * noise.flicker * c ** 2)
-    return np.sqrt(charge) / ballistic / ELECTRON
-
-
-def enc_terms(noise, shape, sensor, ballistic=1.0):
-    """The parallel, series and 1/f parts of enc_amplifier, in electrons."""
-    c = noise.capacitance(sensor)
     parts = (noise.current * shape.current * shape.peaking,
              noise.voltage * shape.voltage * c ** 2 / shape.peaking,
              shape.flicker * noise.flicker * c ** 2)
     return tuple(np.sqrt(part) / ballistic / ELECTRON for part in parts)
+
+
+def enc_amplifier(noise, shape, sensor, ballistic=1.0):
+    """ENC of the charge amplifier's input noise, in electrons."""
+    return enc_total(*enc_terms(noise, shape, sensor, ballistic))
 
 
 def enc_shaper(output_rms, gain):

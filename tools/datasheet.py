@@ -23,6 +23,9 @@ import matplotlib.ticker
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import nukar  # noqa: E402
+
 CONFIG = "signoff/nukar.toml"
 LIMITS = ROOT / "signoff" / "nukar.limits.toml"
 WORK = ROOT / "build" / "datasheet"
@@ -276,15 +279,13 @@ def enc_runs(model_run, spice_dir):
 
 
 def read_wrdata(path):
-    if not path.is_file():
-        raise Failure(f"{path}: missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise Failure(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[1] != 2 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise Failure(f"{path}: not one finite vector against time")
-    return data[:, 0], data[:, 1]
+        time_s, values = nukar.read_wrdata(path, 1)
+    except nukar.ModelError as error:
+        raise Failure(str(error)) from None
+    if len(time_s) < 100:
+        raise Failure(f"{path}: {len(time_s)} rows, too few for a pulse")
+    return time_s, values[:, 0]
 
 
 # ----------------------------------------------------------------------------
