@@ -5,17 +5,20 @@
 * and 0.5 ns unless a bench sets them, so the charge's centroid lies 2.75 ns
 * after tsig. The leakage's 2qI shot noise comes from a resistor held at
 * 27 C whose noise current is copied into in, since ngspice current sources
-* are noiseless.
+* are noiseless. sensor_return = 1 returns the sensor's capacitance to vdd,
+* the rail of M1's source, and 0 returns it to ground.
 
 .param ileak = 0
 .param qsig  = 4f
 .param tsig  = 1u
 .param sensor_cap = 3p
+.param sensor_return = 0
 .param signal_ac = 0
 .param signal_width = 5n  signal_edge = 0.5n
 
 * sensor
-csensor  in  0   {sensor_cap}
+csensor  in  0    {max(sensor_cap*(1-sensor_return), 1e-18)}
+creturn  in  vdd  {max(sensor_cap*sensor_return, 1e-18)}
 ileak    0   in  {ileak}
 isignal  0   in  pwl(0 0 {tsig} 0 {tsig+signal_edge} {qsig/signal_width}
 +                    {tsig+signal_width} {qsig/signal_width} {tsig+signal_width+signal_edge} 0)

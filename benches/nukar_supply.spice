@@ -3,22 +3,25 @@
 * ============================================================================
 * Each source ramps from its share of ramp_start to its full value over
 * 10 us, so a bench that sets ramp_start = 0 powers the channel up from 0 V.
+* supply_ac puts an .ac signal on the supply and on the trim levels, which a
+* chip takes from the same rail.
 
 .param code3 = 1  code2 = 0  code1 = 0  code0 = 0
 .param ramp_start = {vdd}
 .param ramp_share = {ramp_start/vdd}
+.param supply_ac = 0
 
 * supply and bench reference
-vsupply  vdd_source  0    pwl(0 {ramp_start} 10u {vdd})
+vsupply  vdd_source  0    pwl(0 {ramp_start} 10u {vdd})  ac {supply_ac}
 rsupply  vdd_source  vdd  1
 iref     vdd         iref pwl(0 {10u*ramp_share} 10u 10u)
 rrefout  vdd         iref 100meg
 
 * trim levels through 1 kOhm
-vcode3  code3_source  0  pwl(0 {code3*ramp_start} 10u {code3*vdd})
-vcode2  code2_source  0  pwl(0 {code2*ramp_start} 10u {code2*vdd})
-vcode1  code1_source  0  pwl(0 {code1*ramp_start} 10u {code1*vdd})
-vcode0  code0_source  0  pwl(0 {code0*ramp_start} 10u {code0*vdd})
+vcode3  code3_source  0  pwl(0 {code3*ramp_start} 10u {code3*vdd})  ac {code3*supply_ac}
+vcode2  code2_source  0  pwl(0 {code2*ramp_start} 10u {code2*vdd})  ac {code2*supply_ac}
+vcode1  code1_source  0  pwl(0 {code1*ramp_start} 10u {code1*vdd})  ac {code1*supply_ac}
+vcode0  code0_source  0  pwl(0 {code0*ramp_start} 10u {code0*vdd})  ac {code0*supply_ac}
 rcode3  code3_source  trim3  1k
 rcode2  code2_source  trim2  1k
 rcode1  code1_source  trim1  1k
