@@ -18,10 +18,12 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "tools/corners.toml"
-EXTREMES = ["ss_70c_1v70", "ff_0c_1v90"]
+EXTREMES = ["ss_0c_1v70", "ss_70c_1v70", "ff_0c_1v90", "ff_70c_1v90"]
 SPLIT = {
+    "ss_0c_1v70": ("passives_high", "transistors_ss_0c_1v70"),
     "ss_70c_1v70": ("passives_high", "transistors_ss_70c_1v70"),
     "ff_0c_1v90": ("passives_low", "transistors_ff_0c_1v90"),
+    "ff_70c_1v90": ("passives_low", "transistors_ff_70c_1v90"),
 }
 STRETCH = 1.10
 
@@ -59,7 +61,7 @@ def stretched_copy():
 
 
 def main():
-    corners = ["tt"] + EXTREMES + [c for pair in SPLIT.values() for c in pair]
+    corners = ["tt"] + EXTREMES + sorted({c for pair in SPLIT.values() for c in pair})
     copy = stretched_copy()
 
     # one worker a bench, so no two runs share a folder

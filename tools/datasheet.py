@@ -112,6 +112,22 @@ def figure_of(figures, name, where):
     return value
 
 
+def supply_curves():
+    figures = signoff_sim("supply", "tt", ["--samples", "0"])
+    folder = ROOT / "build" / "signoff" / "nukar.sim.supply" / "spec" / "supply" / "tt"
+    curves = {}
+    for name in ("vdd", "ground"):
+        path = folder / f"supply_{name}.txt"
+        try:
+            frequency_hz, values = nukar.read_wrdata(path, 1)
+        except nukar.ModelError as error:
+            raise Failure(str(error)) from None
+        curves[name] = (frequency_hz, values[:, 0])
+    curves["psrr_db"] = figure_of(figures, "psrr_db", "supply at tt")
+    curves["psrr_ground_db"] = figure_of(figures, "psrr_ground_db", "supply at tt")
+    return curves
+
+
 def corner_figures():
     results = {}
     for corner in CORNERS:
@@ -387,6 +403,21 @@ def plot_rate(model):
     return save(figure, "datasheet_rate.png")
 
 
+def plot_supply(curves):
+    figure, (axis,) = new_figure()
+    for name, label, colour in (("vdd", "Sensor returned to vdd", "tab:blue"),
+                                ("ground", "Sensor returned to ground", "tab:red")):
+        frequency_hz, gain_db = curves[name]
+        axis.semilogx(frequency_hz / 1e6, gain_db, color=colour, linewidth=1.4, label=label)
+    axis.axvspan(0.1, 10, color="tab:green", alpha=0.08, linewidth=0)
+    axis.axhline(0, color="tab:green", linewidth=0.8)
+    axis.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.set_xlabel("Frequency (MHz)")
+    axis.set_ylabel("Gain from vdd to shout (dB)")
+    axis.legend(loc="best", frameon=False, fontsize=9)
+    return save(figure, "datasheet_supply.png")
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -440,12 +471,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         decks = pool.submit(guarded, model_and_decks, model_run, run_model)
         corners = pool.submit(guarded, corner_figures)
-    failures = [future.exception() for future in (decks, corners) if future.exception()]
+        supply = pool.submit(guarded, supply_curves)
+    failures = [future.exception() for future in (decks, corners, supply) if future.exception()]
     failures.sort(key=lambda failure: isinstance(failure, Stopped))
     if failures:
         raise failures[0]
     model, pulses, enc = decks.result()
     corners = corners.result()
+    supply = supply.result()
     check_against_channel(pulses, corners)
 
     model_source = (f"the model bench at tt, extracted core ({shown(model_run)}/model.json)" if run_model
@@ -457,6 +490,8 @@ def main():
         (plot_corners(corners, limits), "signoff sim of the peak and channel benches at " + ", ".join(CORNERS)
          + ", extracted core"),
         (plot_rate(model), model_source),
+        (plot_supply(supply), f"signoff sim of the supply bench at tt, extracted core (psrr_db {supply['psrr_db']:.1f} dB, "
+         f"{supply['psrr_ground_db']:.1f} dB with the sensor returned to ground)"),
     ]
     for path, source in lines:
         print(f"{shown(path)}: {source}")
