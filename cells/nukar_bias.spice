@@ -79,6 +79,6 @@ xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  a
 * The sink takes 0.28 uA less than the replica carries, the current that the
 * feedback replica draws from vref.
 xmr   vref  vref  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.65 nf=2  ad=2.17  as=2.17  pd=15.9  ps=15.9
-xnr   vref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.56 l=2          ad=0.162 as=0.162 pd=1.68  ps=1.68
+xnr   vref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.43 l=2          ad=0.125 as=0.125 pd=1.44  ps=1.44
 
 .ends nukar_bias

@@ -7,19 +7,19 @@
 
 .subckt nukar_csa in out vdd vss vbs vbnc vbp
 
-* input device, 111 uA
+* input device, 83 uA
 * lvt for gate drive at ss 0 C. The charge loop's rise, and with it the gain's
 * dependence on the sensor capacitance, goes as 1/gm, so M1 runs near weak
-* inversion (gm/I_D about 15 /V at tt). Wider devices gain little gm for
+* inversion (gm/I_D about 15.5 /V at tt). Wider devices gain little gm for
 * much more gate capacitance, and they lower V_SG(M1), which is the load's
 * room at ff 70 C. l=0.65 rather than 0.6 keeps that room above 100 mV.
 xm1   fold  in    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=600  l=0.65 nf=120 ad=90    as=90    pd=656   ps=656
 
-* fold sink, 50 times the mirror diode in nukar_bias (120 uA)
+* fold sink, 38 times the mirror diode in nukar_bias (91 uA)
 * Source degeneration cuts the sink's noise current well below M1's, since an
 * undegenerated mirror at this current would dominate ENC. The bars drop about
 * 0.36 V, as much as the sink's room at ss 0 C allows.
-xmn   fold  vbs   sn    vss  sky130_fd_pr__nfet_01v8      w=50   l=2    nf=25  ad=7.76  as=7.76  pd=61.4  ps=61.4
+xmn   fold  vbs   sn    vss  sky130_fd_pr__nfet_01v8      w=38   l=2    nf=19  ad=5.9   as=5.9   pd=46.7  ps=46.7
 xrs1  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 xrs2  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 xrs3  sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
@@ -39,12 +39,6 @@ xrs16 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 xrs17 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 xrs18 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 xrs19 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
-xrs20 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
-xrs21 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
-xrs22 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
-xrs23 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
-xrs24 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
-xrs25 sn    vss   vss   sky130_fd_pr__res_high_po  w=0.35  l=75
 
 * NMOS cascode, 8.4 uA
 * M1's drain puts about half a picofarad on fold. At the first cut's 3 uA the

@@ -4,10 +4,8 @@
 
 .subckt nukar_feedback in fbout vref vg vdd vss vbn
 
-* feedback capacitor, 257 fF
-* Larger than the gain needs, because the charge loop's dependence on the
-* sensor capacitance goes as (1 + k + C_out/Cf)/gm.
-xcf  in    fbout  sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
+* feedback capacitor, 206 fF
+xcf  in    fbout  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
 * triode feedback device, nwell at in
 * W/L sized so that 100 nA flows at V_SD under 150 mV

@@ -7,8 +7,8 @@
 .subckt nukar_pz out sum vg
 
 * Cpz, two Cf units
-xcp1  sum  out  sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
-xcp2  sum  out  sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
+xcp1  sum  out  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xcp2  sum  out  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
 * Mpz, two Mf copies, nwell at sum
 xmp1  out  vg   sum  sum  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=8  ad=0.244  as=0.244  pd=2.26  ps=2.26

@@ -16,9 +16,9 @@ set m1_l       0.65
 set m1_nf      120
 set mn_w       2.0
 set mn_l       2.0
-set mn_nf      25
+set mn_nf      19
 set rs_l       75
-set rs_count   25
+set rs_count   19
 set mc_w       2.0
 set mc_l       0.5
 set mc_nf      6
@@ -40,8 +40,8 @@ set mnw_w      4.0
 set mnw_l      4.0
 
 # MIM units for Cf and Cpz
-set cap_w      11.18
-set cap_l      11.18
+set cap_w      10.0
+set cap_l      10.0
 set cpz_count  2
 
 # ----------------------------------------------------------------------------

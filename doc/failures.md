@@ -93,3 +93,7 @@ At the same crossing the level-shift source xmlo keeps 45 mV at the 20 fC peak a
 ## 23. Peaking time at the passive crossings
 
 With ss transistors at 1.7 V, 0 C and low passives, the peaking time is 42.1 ns, and with ff transistors at 1.9 V, 70 C and high passives it is 59.3 ns. The trim bench at both crossings gives 41.3, 42.1 and 42.6 ns for codes 0, 8 and 15 at the first and 57.5, 59.3 and 60.7 ns at the second. No single code holds both, and with the code fixed at 8 the res_high_po corner with its temperature coefficient moves every time constant by about 16 % each way, beyond the band of 15 %. A code chosen for each chip holds both crossings (code 15 at the first, code 0 at the second, the latter at the band's edge).
+
+## 24. Faster charge loop against the power budget and the peaking band
+
+M1 was raised from 83 to 111 uA (fold sink of 25 fingers over 25 bars), and Cf and each Cpz unit from 206 to 257 fF, because the loop's dependence on the sensor capacitance goes as (1 + k + C_out/Cf)/gm. On the extracted core the 4 fC gain then moved 4.05 to 4.66 % per pF over the corners, and the crosstalk bench gave 4.5 to 4.7 % at tt, ss 70 C and ff 70 C. The change was not kept, for two reasons. The channel drew 393 uW at tt against the 350 uW budget, before the shaper, the bias and the bench reference give back their share. The peaking time at ff 70 C fell to 42.3 ns against 42.5 ns while ss 0 C stayed at 57.3 ns. The split of `make corners` on that design gave (alpha - rho) A of +3.7 ns at ss 0 C and -2.2 ns at ff 70 C, so the active share that does not follow the resistor must shrink first. Cf alone at 257 fF lowers the sensor figure by about 1.2 points and M1 alone at 111 uA by about 1.1 points (schematic, tt and ff 70 C).
