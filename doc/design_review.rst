@@ -161,3 +161,128 @@ The revised plan was reviewed once more before this work. The table below gives 
      - serious
      - pz_copy_count patches the schematic and the layout script and remakes the layout; input_bias and bias_filter are planted in nukar_bias, where the filters and the mirror diode now live.
      - faults pz_copy_count, input_bias, bias_filter; mpz_gate_net in signoff/nukar_front.toml
+
+4. Findings on the corner, layout and model work
+================================================
+
+The landed channel was reviewed once every row of the specification held at the five corners on the extracted core. The table below gives each finding, the state of its repair and the bench or row that covers it. Figures are from ``signoff sim`` of the named bench with nukar_front extracted, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - 10 mV at 1 MHz on vdd gives about 250 mV at shout with the sensor returned to ground, 78 mV with it returned to vdd.
+     - serious
+     - Not yet repaired. The supply bench measures it: 25.3 dB at tt (7.9 MHz) with the sensor returned to vdd and 41.1 dB with it returned to ground. The PMOS-gate filters still return to vss.
+     - supply bench, row supply_rejection (pending)
+   * - S2
+     - 20 fC into a strip with a third of its capacitance to its neighbour gives 7.5 % of the pulse in the neighbour.
+     - serious
+     - Not yet repaired. The crosstalk bench gives 6.06 % at the struck peak at tt (7.4 % at the largest move). M1 at 111 uA with Cf at 257 fF gave 4.5 to 4.7 % but was not kept (failure note 24).
+     - crosstalk bench, row crosstalk (pending)
+   * - S3
+     - M1 draws 44 % of the power while the charge loop is starved; OTA2's pull-up and the bench reference take more than they need.
+     - serious
+     - Not yet repaired. The faster loop alone took 393 uW at tt; the current must first come out of OTA2's pull-up, the reference and OTA1's output branch.
+     - rows power_budget, sensor_gain_change (pending)
+   * - S4
+     - OTA1's and OTA2's headroom rows fail at ss 70 C, because the NMOS gate capacitors pin v1 and shout high.
+     - serious
+     - Not yet repaired.
+     - rows headroom_ota1, headroom_ota1_peak, headroom_ota2, headroom_ota2_peak (pending)
+   * - S5
+     - OTA2's input device xm1 is one 2/0.25 um unit, so inn - vr2 has a sigma of 7.2 mV.
+     - serious
+     - Not yet repaired.
+     - a row ota2_offset is to come with the repaired pair
+   * - S6
+     - The trim covers about 1 ns a side while the resistor corner moves the peaking time by about 15 %.
+     - serious
+     - Not yet repaired. The corner split now covers the four extreme corners: (alpha - rho) A is +3.48 ns at ss 0 C and -2.01 ns at ff 70 C.
+     - trim bench; doc/corners.md; crossing:peaking_time (pending)
+   * - S7
+     - The drawn core is 233.5 x 80.7 um with its ports inside the cell, so it cannot be stepped at a strip pitch.
+     - serious
+     - Not yet repaired.
+     - layout of the column, to come
+   * - S8
+     - No substrate contact near M1 or the wells at in and sum.
+     - minor
+     - Not yet repaired.
+     - DRC and LVS of the redrawn core, to come
+   * - S9
+     - The Mf row is not centred on Mf, and the risers cross Mf and the replica only.
+     - minor
+     - Not yet repaired.
+     - undershoot over mismatch on the redrawn core, to come
+   * - S10
+     - The shaper gives about half of the output noise; ENC is 737 e at ff 70 C against the 700 e aim.
+     - minor
+     - Not yet repaired.
+     - enc_stretch (stretch row)
+   * - S11
+     - OTA1's cascode bias comes from a strong-inversion diode, so its split of room moves the wrong way with temperature.
+     - minor
+     - Not yet repaired.
+     - headroom_ota1 rows
+   * - S12
+     - A DC-coupled unipolar channel cannot meet 1 % peak shift at 1 MHz; the mean shift is rate times the pulse area.
+     - minor
+     - None in this channel. The datasheet gives the rate curve, and the row stays a stretch row.
+     - model bench, rate_peak_shift (stretch)
+
+5. Findings on the second revision of the plan
+==============================================
+
+The revised plan for the supply, headroom, modes and column work was reviewed before that work. The table below gives each finding and where it will be met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - A wider resistor trim with pfet_01v8 switches moves code 8 to about 58.3 ns at ss 0 C and 42.0 ns at ff 70 C.
+     - serious
+     - To come with the wider trim: the ON switches' share held to 0.1 ns at every corner.
+     - trim bench, code 8 at every corner
+   * - Q2
+     - A MIM injection capacitor reads up to 13 % off at the capacitor corners.
+     - serious
+     - To come with the calibration cell, of the same gate oxide as C1.
+     - calibration bench
+   * - Q3
+     - The low-power setting moves the peaking time out of the band.
+     - serious
+     - To come with the low-power setting and its correction segment.
+     - peak_low bench
+   * - Q4
+     - The pipeline switch measures 7.8 kOhm at 0.9 V at ss 0 C, where the 20 fC peak lands.
+     - serious
+     - Not yet repaired; shout still rests high.
+     - inl at ss 0 C
+   * - Q5
+     - The low-power setting lowers the CSA's headroom, and toggling it moves in by about 37 mV.
+     - minor
+     - To come with the low-power setting.
+     - low-power rows, mode-change bench
+   * - Q6
+     - A PMOS inversion capacitor on a bias line keeps only 1.1 to 2.1 pF of 3.8 pF.
+     - minor
+     - To come with the filters returned to vdd, with their full capacitance.
+     - supply bench; enc noise shares
+   * - Q7
+     - Enabling calibration while cal_in sits off its rest injects 20 fC.
+     - minor
+     - To come with the calibration cell and its sequencing rule in the datasheet.
+     - calibration bench

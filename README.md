@@ -85,6 +85,8 @@ Two of the channel's own aims are not met. The ENC stretch row (700 e) is missed
 
 The Python model (`model/nukar.py`) computes the ENC from the coefficients of block .noise runs (the charge amplifier at two sensor capacitances, and the shaper loaded by the front's admittance) and the shape factors of the channel's simulated impulse response, and the gain error and baseline shift under Poisson arrivals. Its bench, `model` in signoff/nukar.toml, makes every input at the corner it runs at, on the extracted core, and runs the whole channel's ENC in the same command. The model agrees with the transistors within 0.6 % at every corner (model_enc), and its own ENC is held to 1000 e (model_own_enc), which the input_bias_model fault breaks. At 1 MHz the mean sample at the peaking time lies 5.2 % above a lone pulse's peak at tt (the rate_peak_shift stretch row, 1 %): the channel is DC-coupled and its pulse unipolar, so the mean shift is the rate times the pulse's area, about 54 ns of the peak's height, and reaches 1 % near 0.2 MHz.
 
+Two benches measure the channel in a system. The supply bench puts an .ac ripple on vdd and gives the largest gain to `shout` over 0.1 to 10 MHz: 25.3 dB at tt with the sensor returned to vdd and 41.1 dB with it returned to ground, against the project's 0 dB row. The crosstalk bench drives 20 fC into one of two channels whose strips have 2 pF to ground and 1 pF between them: the neighbour's output at the struck peak is 6.06 % of the pulse at tt, against the project's 5 % row. Both figures come from `signoff sim` at tt on the extracted core, and both rows are pending.
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, these results with their parameters, the model's terms at each corner, the curves (pulses, ENC against sensor capacitance, the corners, rate behaviour), the power per branch, the trim table and the terms that the kit's models leave out. `make datasheet` makes its plots and tables after a sign-off run.
 
 The peaking time at trim code 8 is split at the extreme corners in `doc/corners.md` (`make corners`), and every bench at the four corner crossings is in `doc/crossings.md` (`make crossings`). Both were run outside CI on the design as committed.

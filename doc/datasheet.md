@@ -58,6 +58,8 @@ Every figure of this datasheet was simulated under the conditions below, unless 
 | Reference | 10 uA at `iref` |
 | Trim code | 8 (trim3 high), set once at the typical corner |
 
+The sensor's bias return must be vdd, the rail of M1's source. M1 holds `in` one V_SG below vdd, so a sensor returned to ground turns every ripple on vdd into input charge (C_det times the ripple). The supply bench gives the largest gain from vdd to `shout` over 0.1 to 10 MHz as 25.3 dB with the sensor returned to vdd and 41.1 dB with it returned to ground (`signoff sim signoff/nukar.toml supply --corner tt`, extracted core). The channel's own rejection is not yet within its 0 dB aim, so the supply must be filtered on the board for now. `make datasheet` draws both curves into doc/datasheet_supply.png, which this edition does not yet carry.
+
 ## 5. Electrical characteristics
 
 The table below holds every row of the sign-off, the specification's first and the channel's own after them, at the typical corner and at the worst of the five corners (or of the 25 mismatch samples). Where a row is run at 0 and 100 nA, both typical values are given in that order. The figures come from `signoff run signoff/nukar.toml` as run by `make test`, with nukar_front extracted by Magic (capacitance only) and nukar_bias, the OTAs and the shaper as schematic with junction areas and estimated wire loads. The model rows come from the model bench of the same run (section 6). A row not met is listed, with its reason, in `signoff/pending`. Stretch rows gate nothing.
