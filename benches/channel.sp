@@ -2,6 +2,8 @@ nukar channel: 4 fC pulse height at trim code 8
 * ============================================================================
 * channel.sp  --  output pulse height for 4 fC
 * ============================================================================
+* The stored figures are read on the pipeline cell's capacitor, the sample
+* that the pipeline keeps.
 
 .include benches/nukar_testbench.spice
 .include cells/nukar_front.spice
@@ -13,11 +15,18 @@ xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
 .control
 set num_threads=1
 set t_signal = 1e-6
-save v(shout)
+save v(shout) v(hold)
 tran 0.1n 1.6u 0 0.2n
+set pulse_node = hold
 .endc
 .include benches/measure/pulse.ctl
 .control
-print pulse_mv tpeak_ns
+let pulse_stored_mv = pulse_mv
+let tpeak_stored_ns = tpeak_ns
+set pulse_node = shout
+.endc
+.include benches/measure/pulse.ctl
+.control
+print pulse_mv tpeak_ns pulse_stored_mv tpeak_stored_ns
 .endc
 .end

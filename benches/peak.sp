@@ -13,11 +13,17 @@ xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
 .control
 set num_threads=1
 set t_signal = 1e-6
-save v(shout)
+save v(shout) v(hold)
 tran 0.05n 1.3u 0 0.1n
+set pulse_node = hold
 .endc
 .include benches/measure/pulse.ctl
 .control
-print tpeak_ns
+let tpeak_stored_ns = tpeak_ns
+set pulse_node = shout
+.endc
+.include benches/measure/pulse.ctl
+.control
+print tpeak_ns tpeak_stored_ns
 .endc
 .end

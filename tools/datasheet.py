@@ -128,6 +128,22 @@ def supply_curves():
     return curves
 
 
+def load_curves():
+    figures = signoff_sim("load", "tt")
+    log = ROOT / "build" / "signoff" / "nukar.sim.load" / "spec" / "load" / "tt" / "run.log"
+    if not log.is_file():
+        raise Failure(f"{log}: missing")
+    points = re.findall(rf"^load point: ({NUMBER}) pF, ({NUMBER}) mV, ({NUMBER}) ns$", log.read_text(), re.MULTILINE)
+    if len(points) < 3:
+        raise Failure(f"{log}: {len(points)} load points, too few for a curve")
+    load_pf, pulse_mv, tpeak_ns = (np.array(column, dtype=float) for column in zip(*points))
+    return {
+        "load_pf": load_pf, "pulse_mv": pulse_mv, "tpeak_ns": tpeak_ns,
+        "shift_ns": figure_of(figures, "load_tpeak_shift_ns", "load at tt"),
+        "change_pct": figure_of(figures, "load_gain_change_pct", "load at tt"),
+    }
+
+
 def corner_figures():
     results = {}
     for corner in CORNERS:
@@ -418,6 +434,16 @@ def plot_supply(curves):
     return save(figure, "datasheet_supply.png")
 
 
+def plot_load(curves):
+    figure, (tpeak_axis, gain_axis) = new_figure(rows=2)
+    tpeak_axis.plot(curves["load_pf"], curves["tpeak_ns"], "o-", color="tab:blue", linewidth=1.4)
+    tpeak_axis.set_ylabel("Peaking time (ns)")
+    gain_axis.plot(curves["load_pf"], curves["pulse_mv"] / CHARGE_FC, "o-", color="tab:red", linewidth=1.4)
+    gain_axis.set_ylabel("Gain (mV/fC)")
+    gain_axis.set_xlabel("Pipeline cell capacitance (pF)")
+    return save(figure, "datasheet_load.png")
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -472,13 +498,15 @@ def main():
         decks = pool.submit(guarded, model_and_decks, model_run, run_model)
         corners = pool.submit(guarded, corner_figures)
         supply = pool.submit(guarded, supply_curves)
-    failures = [future.exception() for future in (decks, corners, supply) if future.exception()]
+        load = pool.submit(guarded, load_curves)
+    failures = [future.exception() for future in (decks, corners, supply, load) if future.exception()]
     failures.sort(key=lambda failure: isinstance(failure, Stopped))
     if failures:
         raise failures[0]
     model, pulses, enc = decks.result()
     corners = corners.result()
     supply = supply.result()
+    load = load.result()
     check_against_channel(pulses, corners)
 
     model_source = (f"the model bench at tt, extracted core ({shown(model_run)}/model.json)" if run_model
@@ -492,6 +520,8 @@ def main():
         (plot_rate(model), model_source),
         (plot_supply(supply), f"signoff sim of the supply bench at tt, extracted core (psrr_db {supply['psrr_db']:.1f} dB, "
          f"{supply['psrr_ground_db']:.1f} dB with the sensor returned to ground)"),
+        (plot_load(load), f"signoff sim of the load bench at tt, extracted core (peaking time {load['shift_ns']:+.1f} ns "
+         f"and gain {load['change_pct']:+.1f} % at most against 1 pF)"),
     ]
     for path, source in lines:
         print(f"{shown(path)}: {source}")
