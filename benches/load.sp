@@ -19,8 +19,8 @@ set t_signal = 1e-6
 save v(shout)
 set heights = ( )
 set peaks = ( )
-foreach scale 0.5 0.75 1 1.5 2
-  alterparam hold_scale = $scale
+foreach cell_pf 0.5 0.75 1 1.5 2
+  alterparam hold_scale = $cell_pf
   reset
   tran 0.05n 1.3u 0 0.1n
   meas tran base_v  avg    v(shout) from=0.9u to=1u
@@ -30,7 +30,7 @@ foreach scale 0.5 0.75 1 1.5 2
   let peak_ns = (tmax_s - 1e-6 - 2.75e-9)*1e9
   set heights = ( $heights $&height_mv )
   set peaks = ( $peaks $&peak_ns )
-  echo "load point: $scale pF, $&height_mv mV, $&peak_ns ns"
+  echo "load point: $cell_pf pF, $&height_mv mV, $&peak_ns ns"
 end
 compose load_pf    values 0.5 0.75 1 1.5 2
 compose load_mv    values $heights
