@@ -26,6 +26,7 @@ SPLIT = {
     "ff_70c_1v90": ("passives_low", "transistors_ff_70c_1v90"),
 }
 STRETCH = 1.10
+AIM_NS = (43.0, 57.0)
 
 
 def figure(root, bench, corner, name):
@@ -109,7 +110,39 @@ def main():
         "",
         f"Passives alone means tt transistors at 1.8 V and 27 C with the corner's resistor and capacitor files. Transistors alone means the corner's transistors, supply and temperature with typical passives, so the resistors' temperature term is in that column, not the other.",
         "",
+        "## 3. Against the aim",
+        "",
+        f"Code 8 aims at {AIM_NS[0]:.1f} to {AIM_NS[1]:.1f} ns at every extreme corner. The table below splits each corner's move from tt into the resistor's share t_tt rho, the capacitor corner's share (passives alone less t_tt (1 + rho) at the passive corner, which is the MIM load cell since the gate oxide does not move), the transistors' share (transistors alone less t_tt (1 + rho) at those transistors, supply and temperature) and what the two leave when combined.",
+        "",
+        "| Corner | All | Margin to the aim | Resistor | Capacitor corner | Transistors | Combined rest |",
+        "|---|---|---|---|---|---|---|",
     ]
+    notes = []
+    for corner in EXTREMES:
+        alone_p, alone_t = SPLIT[corner]
+        rho = bars[corner] / bars["tt"] - 1
+        resistor = t_tt * rho
+        capacitor = peaks[alone_p] - t_tt * bars[alone_p] / bars["tt"]
+        transistors = peaks[alone_t] - t_tt * bars[alone_t] / bars["tt"]
+        rest = peaks[corner] - t_tt - resistor - capacitor - transistors
+        slow = peaks[corner] > (AIM_NS[0] + AIM_NS[1]) / 2
+        margin = AIM_NS[1] - peaks[corner] if slow else peaks[corner] - AIM_NS[0]
+        lines.append(
+            f"| {corner} | {peaks[corner]:.2f} ns | {margin:+.2f} ns | {resistor:+.2f} ns | {capacitor:+.2f} ns "
+            f"| {transistors:+.2f} ns | {rest:+.2f} ns |"
+        )
+        if margin < 0:
+            terms = {"the capacitor corner": capacitor, "the transistors": transistors, "their combination": rest}
+            outward = {name: value for name, value in terms.items() if (value > 0) == slow and value != 0}
+            if outward:
+                name = max(outward, key=lambda key: abs(outward[key]))
+                notes.append(f"At {corner} the aim is missed by {-margin:.2f} ns, and beyond the resistor the largest "
+                             f"term that pushes the peak outward is {name} ({outward[name]:+.2f} ns).")
+            else:
+                notes.append(f"At {corner} the aim is missed by {-margin:.2f} ns through the resistor and the tt value alone.")
+    if not notes:
+        notes.append("Every extreme corner meets the aim.")
+    lines += ["", " ".join(notes), ""]
     (ROOT / "doc" / "corners.md").write_text("\n".join(lines))
     print("\n".join(lines))
 
