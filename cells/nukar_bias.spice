@@ -70,10 +70,15 @@ xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
 * bias filters, about 80 kHz
 xrgn  nd    vbs   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgn  vss   vbs   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
-xrgp  vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
-xcgp  vss   vbp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 xrgc  vbncd vbnc  vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
+
+* vbp filter to vdd, pfet in accumulation with its own well on the line
+* A PMOS gate filter must return to vdd, or supply ripple becomes signal
+* current. An inversion capacitor with its channel at vdd keeps only 1.2 to
+* 2.1 pF at the line's V_SG, accumulation 3.5 to 3.8 pF over the corners.
+xrgp  vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
+xcgp  vbp   vdd   vbp   vbp   sky130_fd_pr__pfet_01v8      w=27.5 l=20   nf=5  ad=4.79  as=4.79  pd=34.7  ps=34.7
 
 * M1 replica, 2 of M1's fingers at M1's current density
 * The sink takes 0.28 uA less than the replica carries, the current that the
