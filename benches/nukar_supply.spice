@@ -14,7 +14,7 @@
 * supply and bench reference
 vsupply  vdd_source  0    pwl(0 {ramp_start} 10u {vdd})  ac {supply_ac}
 rsupply  vdd_source  vdd  1
-iref     vdd         iref pwl(0 {10u*ramp_share} 10u 10u)
+iref     vdd         iref pwl(0 {2.5u*ramp_share} 10u 2.5u)
 rrefout  vdd         iref 100meg
 
 * trim levels through 1 kOhm

@@ -7,10 +7,10 @@
 
 .subckt nukar_bias iref vdd vss vbn vbs vbnc vbp vref
 
-* reference diode, 10 uA from the bench
-* The bench reference starts the generator below and sets M1's replica. Every
-* current that sets a gm comes from the generator instead.
-xmd   iref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=2    nf=2  ad=0.87  as=0.87  pd=6.87  ps=6.87
+* reference diode, 2.5 uA from the bench
+* The bench reference only starts the generator below. Every current in the
+* channel, M1's replica included, comes from the generator.
+xmd   iref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Constant-gm generator
@@ -51,9 +51,12 @@ xst   pgm   iref  vbg   vss   sky130_fd_pr__nfet_01v8      w=2    l=1          a
 xrvb  vbg   vbn   vss   sky130_fd_pr__res_high_po   w=0.35  l=1002.75
 xcvb  vss   vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
-* PMOS load bias, 2.4 uA into the vbp diode
-xnp   vbpd  vbg   vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
-xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
+* PMOS load bias, 0.6 uA into the vbp diode
+* xnp copies the generator's unit diode rather than vbg. A vbg device below
+* 1 um wide falls in the kit's narrow-width bin, whose ratio to xmg moves by
+* up to 15 % across the corners.
+xnp   vbpd  gn1   vss   vss   sky130_fd_pr__nfet_01v8      w=9.5  l=2    nf=2  ad=1.38  as=1.38  pd=10.9  ps=10.9
+xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=4          ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * cascode bias at 1.4 uA, a long diode for V_GS plus the fold headroom
 * Its strong-inversion V_GS falls with the generator current at the high
@@ -61,11 +64,20 @@ xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  a
 xpc   vbncd vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=4    nf=3  ad=4.64  as=4.64  pd=33.2  ps=33.2
 xnc   vbncd vbncd vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=18         ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* fold sink mirror diode, half a unit at 2.4 uA with 38 times the degeneration
-xmq   nd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40   l=4    nf=4  ad=7.25  as=7.25  pd=51.5  ps=51.5
-xmm   nd    nd    dd    vss   sky130_fd_pr__nfet_01v8      w=1    l=2          ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrd1  dd    dm    vss   sky130_fd_pr__res_high_po   w=0.35  l=75
-xrd2  dm    vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+* fold sink mirror diode, an eighth of a sink unit at 0.6 uA
+* l=8 rather than a narrower device, for the same narrow-width bin. The
+* longer device loses about 1.5 % of the sink's ratio, which the last bar's
+* extra 15 um puts back.
+xmq   nd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=4          ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmm   nd    nd    dd    vss   sky130_fd_pr__nfet_01v8      w=1    l=8          ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrd1  dd    dm1   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd2  dm1   dm2   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd3  dm2   dm3   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd4  dm3   dm4   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd5  dm4   dm5   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd6  dm5   dm6   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd7  dm6   dm7   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
+xrd8  dm7   vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=90
 
 * bias filters, about 80 kHz
 xrgn  nd    vbs   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
@@ -76,14 +88,16 @@ xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  a
 * vbp filter to vdd, pfet in accumulation with its own well on the line
 * A PMOS gate filter must return to vdd, or supply ripple becomes signal
 * current. An inversion capacitor with its channel at vdd keeps only 1.2 to
-* 2.1 pF at the line's V_SG, accumulation 3.5 to 3.8 pF over the corners.
+* 2.1 pF at the line's V_SG, this one 3.8 to 4.2 pF over the corners.
 xrgp  vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgp  vbp   vdd   vbp   vbp   sky130_fd_pr__pfet_01v8      w=27.5 l=20   nf=5  ad=4.79  as=4.79  pd=34.7  ps=34.7
 
-* M1 replica, 2 of M1's fingers at M1's current density
-* The sink takes 0.28 uA less than the replica carries, the current that the
-* feedback replica draws from vref.
-xmr   vref  vref  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.65 nf=2  ad=2.17  as=2.17  pd=15.9  ps=15.9
-xnr   vref  iref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.43 l=2          ad=0.125 as=0.125 pd=1.44  ps=1.44
+* M1 replica, one of M1's fingers at M1's current density
+* The sink copies the generator's unit diode, as M1's own current follows the
+* generator, so the density tracks M1 over the corners. It takes 0.28 uA less
+* than the replica carries, the current that the feedback replica draws from
+* vref.
+xmr   vref  vref  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.65       ad=1.45  as=1.45  pd=10.58 ps=10.58
+xnr   vref  gn1   vss   vss   sky130_fd_pr__nfet_01v8      w=7    l=2    nf=2  ad=1.02  as=1.02  pd=8.0   ps=8.0
 
 .ends nukar_bias
