@@ -79,18 +79,27 @@ xrd6  dm5   dm6   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
 xrd7  dm6   dm7   vss   sky130_fd_pr__res_high_po   w=0.35  l=75
 xrd8  dm7   vss   vss   sky130_fd_pr__res_high_po   w=0.35  l=90
 
-* bias filters, about 80 kHz
+* ----------------------------------------------------------------------------
+* Bias filters, about 80 kHz
+* ----------------------------------------------------------------------------
+* fold sink gate to vss
 xrgn  nd    vbs   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgn  vss   vbs   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
-xrgc  vbncd vbnc  vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
-xcgc  vss   vbnc  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  ad=4.35  as=4.35  pd=31.7  ps=31.7
 
-* vbp filter to vdd, pfet in accumulation with its own well on the line
+* vbp to vdd, pfet in accumulation with its own well on the line
 * A PMOS gate filter must return to vdd, or supply ripple becomes signal
 * current. An inversion capacitor with its channel at vdd keeps only 1.2 to
 * 2.1 pF at the line's V_SG, this one 3.8 to 4.2 pF over the corners.
 xrgp  vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcgp  vbp   vdd   vbp   vbp   sky130_fd_pr__pfet_01v8      w=27.5 l=20   nf=5  ad=4.79  as=4.79  pd=34.7  ps=34.7
+
+* vbnc to vdd as well, although it is an NMOS gate
+* The cascode then holds fold on vdd's ripple, so M1's gate-drain capacitance
+* and output conductance draw no ripple charge from in. The same device keeps
+* 3.0 to 4.2 pF at vbnc, the least at ss 70 C, where vbnc sits 0.22 V below
+* vdd.
+xrgc  vbncd vbnc  vss   sky130_fd_pr__res_high_po   w=0.35  l=500.89
+xcgc  vbnc  vdd   vbnc  vbnc  sky130_fd_pr__pfet_01v8      w=27.5 l=20   nf=5  ad=4.79  as=4.79  pd=34.7  ps=34.7
 
 * M1 replica, one of M1's fingers at M1's current density
 * The sink copies the generator's unit diode, as M1's own current follows the
