@@ -54,7 +54,7 @@ xcvb  vss   vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=25   l=20   nf=5  a
 * PMOS load bias, 0.6 uA into the vbp diode
 * xnp copies the generator's unit diode rather than vbg. A vbg device below
 * 1 um wide falls in the kit's narrow-width bin, whose ratio to xmg moves by
-* up to 15 % across the corners.
+* up to 13 % across the corners.
 xnp   vbpd  gn1   vss   vss   sky130_fd_pr__nfet_01v8      w=9.5  l=2    nf=2  ad=1.38  as=1.38  pd=10.9  ps=10.9
 xpd   vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=10   l=4          ad=2.9   as=2.9   pd=20.58 ps=20.58
 
