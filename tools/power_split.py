@@ -34,8 +34,8 @@ TOP = "top"
 BRANCHES = [
     ("bias",   "generator",          "nukar_bias",            "xgp1 xgp2"),
     ("bias",   "vbn diode",          "nukar_bias",            "xgp3"),
-    ("bias",   "vbp diode",          "nukar_bias",            "xpd"),
-    ("bias",   "vbnc diode",         "nukar_bias",            "xpc"),
+    ("bias",   "vbp diode",          "nukar_bias",            "xpd xcgp"),
+    ("bias",   "vbnc diode",         "nukar_bias",            "xpc xcgc"),
     ("bias",   "vbs diode",          "nukar_bias",            "xmq"),
     ("bias",   "M1 replica",         "nukar_bias",            "xmr"),
     ("front",  "M1",                 "nukar_csa",             "xm1"),
@@ -53,6 +53,7 @@ BRANCHES = [
     ("shaper", "OTA2 bias",          "nukar_ota2",            "xm11 xm12 xm14 xm15"),
     ("shaper", "trim inverters",     "nukar_trim_inverter",   "xp"),
     ("bench",  "bench reference",    TOP,                     "iref rrefout"),
+    ("bench",  "sensor return",      TOP,                     "creturn"),
     ("bench",  "pipeline switch",    TOP,                     "xswn xswp"),
 ]
 
