@@ -33,14 +33,23 @@ let mf_isat_na = @m.xfb.xms.msky130_fd_pr__nfet_01v8[id]*1e9
 print vg_v mf_isat_na
 
 * gate capacitor overdrive, lowest of C1, C2, C5 and the stage-2 reference
+* C2, C5 and the reference are pfet_01v8 in accumulation, gate on the signal
+* and well on the common node. Their capacitance reaches two thirds of its
+* plateau by 0.3 V gate to well at every corner (0.27 V at ff 70 C), so that
+* voltage stands in for the threshold of the NMOS devices.
+let accumulation = 0.3
 let overdrive = vector(6)
 let overdrive[0] = v(xshaper.v1) - @m.xshaper.xfb1.xc1v.msky130_fd_pr__nfet_01v8_lvt[vth]
 let overdrive[1] = v(sum) - @m.xshaper.xfb1.xc1s.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[2] = v(xshaper.pa) - @m.xshaper.xpole.xc.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[3] = v(shout) - @m.xshaper.xst2.xc5o.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[4] = v(xshaper.inn) - @m.xshaper.xst2.xc5i.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[5] = v(xshaper.vr2) - @m.xshaper.xst2.xcr.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[2] = v(xshaper.pa) - accumulation
+let overdrive[3] = v(shout) - v(xshaper.xst2.cm5) - accumulation
+let overdrive[4] = v(xshaper.inn) - v(xshaper.xst2.cm5) - accumulation
+let overdrive[5] = v(xshaper.vr2) - accumulation
 let offset_zero = v(sum) - v(in)
+
+* OTA2 input offset
+let ota2_offset_mv = (v(xshaper.inn) - v(xshaper.vr2))*1e3
+print ota2_offset_mv
 set offset_zero = $&offset_zero
 set first_op = $curplot
 .endc

@@ -94,7 +94,7 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * With R4 behind it the pole is (R2 || R4) C2.
 .subckt nukar_shaper_pole a b vss
 xr     a     b     vss  sky130_fd_pr__res_high_po   w=0.35  l=60.27
-xc     vss   b     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.95  l=3.95  ad=1.15  as=1.15  pd=8.48  ps=8.48
+xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=3.75  l=3.75  ad=1.09  as=1.09  pd=8.08  ps=8.08
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------
@@ -149,9 +149,12 @@ xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   
 xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
 xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 
+* R6 to vss at inn, 0.12 of R5's conductance
+xr6    inn   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2007
+
 * C5, about 60 fF as two 120 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.99  l=3.99  ad=1.16   as=1.16   pd=8.56  ps=8.56
-xc5i   cm5   inn    cm5  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.99  l=3.99  ad=1.16   as=1.16   pd=8.56  ps=8.56
+xc5o   cm5   shout  cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.80  l=3.80  ad=1.10   as=1.10   pd=8.18  ps=8.18
+xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.80  l=3.80  ad=1.10   as=1.10   pd=8.18  ps=8.18
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd and the replica of v1's rest to vss
@@ -159,10 +162,13 @@ xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.
 * That gives OTA2's load more room at ss 70 C while shout stays high enough
 * at ss 0 C for the pipeline cell's switch, whose on-resistance peaks between
 * 1.0 and 1.2 V there and bends the transfer of a lower-resting shout.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=730
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=525
-xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=1878
-xcr    vss   vr2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=15.5  l=15.5  ad=4.5  as=4.5  pd=31.6  ps=31.6
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1205
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=409.8
+xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=1822
+* The divider rests near vrep and takes almost no current from it, so xrv
+* feeds the replica the 0.2 uA that its width allows for.
+xrv    vdd   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=3330
+xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=15.1  l=15.1  ad=4.38  as=4.38  pd=30.78  ps=30.78
 
 .ends nukar_shaper_output
 
