@@ -42,5 +42,5 @@ xm12 vbp  vbpc vbpx vdd sky130_fd_pr__pfet_01v8     w=30   l=1    nf=1  ad=8.7  
 xm13 vbpc vbn  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 1 uA
 xm14 vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1.85 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ weak diode sets xm6 vsd
 xm15 vbc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=1    nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 1 uA
-xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=5     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
+xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=4.5   nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
 .ends nukar_ota2

@@ -149,9 +149,6 @@ xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   
 xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
 xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 
-* R6 to vss at inn, 0.12 of R5's conductance
-xr6    inn   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2007
-
 * C5, about 60 fF as two 120 fF gate capacitors in series, common node as in C1
 xc5o   cm5   shout  cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.80  l=3.80  ad=1.10   as=1.10   pd=8.18  ps=8.18
 xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.80  l=3.80  ad=1.10   as=1.10   pd=8.18  ps=8.18
@@ -162,12 +159,12 @@ xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.
 * That gives OTA2's load more room at ss 70 C while shout stays high enough
 * at ss 0 C for the pipeline cell's switch, whose on-resistance peaks between
 * 1.0 and 1.2 V there and bends the transfer of a lower-resting shout.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1205
-xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=409.8
-xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=1822
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1144.5
+xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=392.6
+xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2513
 * The divider rests near vrep and takes almost no current from it, so xrv
 * feeds the replica the 0.2 uA that its width allows for.
-xrv    vdd   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=3330
+xrv    vdd   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=6000
 xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=15.1  l=15.1  ad=4.38  as=4.38  pd=30.78  ps=30.78
 
 .ends nukar_shaper_output
