@@ -159,9 +159,9 @@ xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.
 * That gives OTA2's load more room at ss 70 C while shout stays high enough
 * at ss 0 C for the pipeline cell's switch, whose on-resistance peaks between
 * 1.0 and 1.2 V there and bends the transfer of a lower-resting shout.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1144.5
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1134.5
 xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=392.6
-xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2513
+xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2562
 * The divider rests near vrep and takes almost no current from it, so xrv
 * feeds the replica the 0.2 uA that its width allows for.
 xrv    vdd   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=6000
