@@ -40,8 +40,8 @@ xm10 vbp  vbn  vss  vss sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1  ad=0.29 
 xm11 vbpx vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=30   l=1    nf=1  ad=8.7    as=8.7    pd=60.58  ps=60.58   $ one finger of xm6
 xm12 vbp  vbpc vbpx vdd sky130_fd_pr__pfet_01v8     w=30   l=1    nf=1  ad=8.7    as=8.7    pd=60.58  ps=60.58   $ one finger of xm7
 xm13 vbpc vbn  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 1 uA
-xm14 vbpc vbpc vbps vdd sky130_fd_pr__pfet_01v8     w=1    l=1.85 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58     $ near weak inversion, tracks xm7 over temperature
-xrpc vdd  vbps vss  sky130_fd_pr__res_high_po w=0.35 l=60                                                        $ 45 mV more for xm6
+xm14 vbpc vbpc vbps vdd sky130_fd_pr__pfet_01v8     w=1    l=1.85 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ near weak inversion, tracks xm7 over temperature
+xrpc vdd  vbps vss  sky130_fd_pr__res_high_po       w=0.35 l=60                                                  $ 45 mV more for xm6
 xm15 vbc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=1    nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 1 uA
-xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=4.5   nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
+xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=4.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
 .ends nukar_ota2

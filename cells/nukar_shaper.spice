@@ -91,10 +91,11 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * ----------------------------------------------------------------------------
 * RC pole into stage 2
 * ----------------------------------------------------------------------------
-* With R4 behind it the pole is (R2 || R4) C2.
+* With R4 behind it the pole is (R2 || R4) C2. C2 is a pfet_01v8 in
+* accumulation with its well at vss, full from 0.7 V on pa.
 .subckt nukar_shaper_pole a b vss
 xr     a     b     vss  sky130_fd_pr__res_high_po   w=0.35  l=60.27
-xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=3.75  l=3.75  ad=1.09  as=1.09  pd=8.08  ps=8.08
+xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=4.15  l=4.15  ad=1.20  as=1.20  pd=8.88  ps=8.88
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------
@@ -149,21 +150,25 @@ xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   
 xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
 xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
 
-* C5, about 60 fF as two 120 fF gate capacitors in series, common node as in C1
-xc5o   cm5   shout  cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.80  l=3.80  ad=1.10   as=1.10   pd=8.18  ps=8.18
-xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.80  l=3.80  ad=1.10   as=1.10   pd=8.18  ps=8.18
+* C5, about 48 fF as two 97 fF gate capacitors in series, common node as in C1
+* Both are pfet_01v8 in accumulation with the well on the common node, full
+* from 0.7 V gate to well, so neither shout nor inn is held a threshold above
+* vss. Unlike NMOS in inversion they put no gate-to-substrate capacitance on
+* inn, which would slow stage 2.
+xc5o   cm5   shout  cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.43  l=3.43  ad=0.99   as=0.99   pd=7.44  ps=7.44
+xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.43  l=3.43  ad=0.99   as=0.99   pd=7.44  ps=7.44
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd and the replica of v1's rest to vss
-* vr2 takes half of vrep, so shout's rest falls as v1 rises with temperature.
-* That gives OTA2's load more room at ss 70 C while shout stays high enough
-* at ss 0 C for the pipeline cell's switch, whose on-resistance peaks between
-* 1.0 and 1.2 V there and bends the transfer of a lower-resting shout.
+* vr2 takes two thirds of vrep, so shout = 3 vr2 - 2 v1 rests near 0.69 vdd
+* plus twice the replica's error and does not follow v1 itself. OTA2's load
+* then keeps its room at ss 70 C and the input pair and cascode theirs at the
+* 20 fC peak at ff 70 C.
 xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1134.5
 xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=392.6
 xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2562
-* The divider rests near vrep and takes almost no current from it, so xrv
-* feeds the replica the 0.2 uA that its width allows for.
+* The divider rests about 45 mV above vrep and feeds the replica only half
+* of the 0.2 uA that its width allows for, so xrv adds the rest.
 xrv    vdd   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=6000
 xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=15.1  l=15.1  ad=4.38  as=4.38  pd=30.78  ps=30.78
 
