@@ -18,7 +18,7 @@ xm2f d2   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.25 nf=2  ad=0.29 
 xm2g d2   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.25 nf=2  ad=0.29   as=0.58   pd=2.58   ps=5.16    $ matches xm1
 
 * cascode
-xm4  out  vbc  d2   vss sky130_fd_pr__nfet_01v8_lvt w=84   l=1    nf=14 ad=12.18  as=13.92  pd=88.06  ps=100.64  $ wide and long for gain at low vds
+xm4  out  vbc  d2   vss sky130_fd_pr__nfet_01v8_lvt w=168  l=1    nf=28 ad=24.36  as=25.23  pd=176.12 ps=182.41  $ wide for a low v_gs, so d2 sits low at the peak
 
 * tail servo
 * xm1 and xm5 form a flipped follower that holds tail one vgs below inp, so
@@ -43,5 +43,5 @@ xm13 vbpc vbn  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1  ad=0.121
 xm14 vbpc vbpc vbps vdd sky130_fd_pr__pfet_01v8     w=1    l=1.85 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ near weak inversion, tracks xm7 over temperature
 xrpc vdd  vbps vss  sky130_fd_pr__res_high_po       w=0.35 l=60                                                  $ 45 mV more for xm6
 xm15 vbc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=1    nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 1 uA
-xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=4.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
+xm16 vbc  vbc  tail vss sky130_fd_pr__nfet_01v8     w=1    l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets xm2 vds
 .ends nukar_ota2

@@ -95,7 +95,7 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * accumulation with its well at vss, full from 0.7 V on pa.
 .subckt nukar_shaper_pole a b vss
 xr     a     b     vss  sky130_fd_pr__res_high_po   w=0.35  l=60.27
-xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=4.15  l=4.15  ad=1.20  as=1.20  pd=8.88  ps=8.88
+xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=4.05  l=4.05  ad=1.17  as=1.17  pd=8.68  ps=8.68
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------
