@@ -46,12 +46,12 @@ let overdrive[3] = v(shout) - v(xshaper.xst2.cm5) - accumulation
 let overdrive[4] = v(xshaper.inn) - v(xshaper.xst2.cm5) - accumulation
 let overdrive[5] = v(xshaper.vr2) - accumulation
 let offset_zero = v(sum) - v(in)
+set offset_zero = $&offset_zero
+set first_op = $curplot
 
 * OTA2 input offset
 let ota2_offset_mv = (v(xshaper.inn) - v(xshaper.vr2))*1e3
 print ota2_offset_mv
-set offset_zero = $&offset_zero
-set first_op = $curplot
 .endc
 .include benches/measure/headroom.ctl
 .control
