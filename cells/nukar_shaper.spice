@@ -164,12 +164,9 @@ xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.
 * plus twice the replica's error and does not follow v1 itself. OTA2's load
 * then keeps its room at ss 70 C and the input pair and cascode theirs at the
 * 20 fC peak at ff 70 C.
-xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1134.5
+xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1101.6
 xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=392.6
-xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2562
-* The divider rests about 45 mV above vrep and feeds the replica only half
-* of the 0.2 uA that its width allows for, so xrv adds the rest.
-xrv    vdd   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=6000
+xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2747
 xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=15.1  l=15.1  ad=4.38  as=4.38  pd=30.78  ps=30.78
 
 .ends nukar_shaper_output
