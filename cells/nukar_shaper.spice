@@ -160,7 +160,7 @@ xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.43  l=3.43  ad=0.
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * reference, a filtered divider from vdd and the replica of v1's rest to vss
-* vr2 takes two thirds of vrep, so shout = 3 vr2 - 2 v1 rests near 0.69 vdd
+* vr2 takes two thirds of vrep, so shout = 3 vr2 - 2 v1 rests near 0.71 vdd
 * plus twice the replica's error and does not follow v1 itself. OTA2's load
 * then keeps its room at ss 70 C and the input pair and cascode theirs at the
 * 20 fC peak at ff 70 C.
