@@ -18,7 +18,7 @@ xm2f d2   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.25 nf=2  ad=0.29 
 xm2g d2   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.25 nf=2  ad=0.29   as=0.58   pd=2.58   ps=5.16    $ matches xm1
 
 * cascode
-xm4  out  vbc  d2   vss sky130_fd_pr__nfet_01v8_lvt w=168  l=1    nf=28 ad=24.36  as=25.23  pd=176.12 ps=182.41  $ wide for a low vdsat at the 20 fC peak
+xm4  out  vbc  d2   vss sky130_fd_pr__nfet_01v8_lvt w=168  l=1    nf=28 ad=24.36  as=26.1   pd=176.12 ps=188.7   $ wide for a low vdsat at the 20 fC peak
 
 * tail servo
 * xm1 and xm5 form a flipped follower that holds tail one vgs below inp, so
