@@ -22,6 +22,10 @@ xfb      in    out   vref   vg     vdd    0      vbn                      nukar_
 xpz      out   sum   vg                                                   nukar_pz
 xshaper  in    sum   shout  trim3  trim2  trim1  trim0  vdd  0  vbn       nukar_shaper
 
+* C1 knee probe, one C1 device with its well at 0 V
+vc1knee  c1knee  0  0
+xc1knee  0  c1knee  0  0  sky130_fd_pr__pfet_01v8  w=2.60  l=2.60  ad=0.754  as=0.754  pd=5.78  ps=5.78
+
 * ----------------------------------------------------------------------------
 * No leakage
 * ----------------------------------------------------------------------------
@@ -33,9 +37,10 @@ let mf_isat_na = @m.xfb.xms.msky130_fd_pr__nfet_01v8[id]*1e9
 print vg_v mf_isat_na
 
 * gate capacitor overdrive, lowest of C1, C2, C5 and the stage-2 reference
+* C1's entries are its gate-to-well bias here, less its knee further down.
 let overdrive = vector(6)
-let overdrive[0] = v(xshaper.v1) - @m.xshaper.xfb1.xc1v.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[1] = v(sum) - @m.xshaper.xfb1.xc1s.msky130_fd_pr__nfet_01v8_lvt[vth]
+let overdrive[0] = v(xshaper.v1) - v(xshaper.xfb1.cm1)
+let overdrive[1] = v(sum) - v(xshaper.xfb1.cm1)
 let overdrive[2] = v(xshaper.pa) - @m.xshaper.xpole.xc.msky130_fd_pr__nfet_01v8_lvt[vth]
 let overdrive[3] = v(shout) - @m.xshaper.xst2.xc5o.msky130_fd_pr__nfet_01v8_lvt[vth]
 let overdrive[4] = v(xshaper.inn) - @m.xshaper.xst2.xc5i.msky130_fd_pr__nfet_01v8_lvt[vth]
@@ -93,11 +98,24 @@ print headroom_csa_mv headroom_csa_peak_mv headroom_replica_mv headroom_replica_
 print headroom_ota1_mv headroom_ota1_peak_mv headroom_ota2_mv headroom_ota2_peak_mv
 print headroom_level_shift_mv headroom_level_shift_peak_mv headroom_bias_mv headroom_bias_peak_mv
 
+* C1's knee
+* C1 is a pair of PMOS devices in accumulation, which have no threshold. Their
+* knee is taken as the gate-to-well bias at which they hold 77 % of their
+* capacitance at 1.2 V, the share that an lvt NMOS gate capacitor holds at
+* its threshold (75 to 79 % over the corners).
+save @m.xc1knee.msky130_fd_pr__pfet_01v8[cgg]
+dc vc1knee 0 1.2 0.005
+let c1share = @m.xc1knee.msky130_fd_pr__pfet_01v8[cgg]/@m.xc1knee.msky130_fd_pr__pfet_01v8[cgg][240]
+meas dc c1knee when c1share=0.77 cross=1
+print c1knee
+
 * worst copy offset and gate-capacitor overdrive
 let offsets = vector(2)
 let offsets[0] = $offset_zero
 let offsets[1] = $offset_leak
 let overdrive = {$first_op}.overdrive
+let overdrive[0] = overdrive[0] - c1knee
+let overdrive[1] = overdrive[1] - c1knee
 .endc
 .include benches/measure/worst.ctl
 .control

@@ -29,8 +29,14 @@ xm11 src_n  mirror vss    vss sky130_fd_pr__nfet_01v8 w=3    l=2   nf=1  ad=0.87
 xm12 vbp    vbn    vss    vss sky130_fd_pr__nfet_01v8 w=1.1  l=2   nf=1  ad=0.319  as=0.319  pd=2.78  ps=2.78    $ 2.5 uA, narrow-width effect allowed for
 xm13 vbpx   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=20   l=1   nf=5  ad=2.9    as=3.48   pd=21.45 ps=25.74   $ 2.5/12 of xm4
 xm18 vbp    vbpc   vbpx   vdd sky130_fd_pr__pfet_01v8 w=20   l=0.5 nf=4  ad=2.9    as=4.35   pd=23.2  ps=34.8    $ as xm6, so xm13 sees xm4's vsd
-xm14 vbpc   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 1 uA for vbpc
-xm15 vbpc   vbpc   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.53 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ l splits the room between xm4 and xm7
 xm16 vbnc   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=5    l=1   nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58   $ 0.6 uA for vbnc
-xm17 vbnc   vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=13  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ long diode, 100 mV for the mirror at ff 0 C
+xm17 vbnc   vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ long diode, room for the mirror at ff 0 C
+
+* cascode bias
+* xm15 runs at xm7's current density, so the cascodes' V_SG cancels and the
+* folding sources keep the drop on xr15. The generator's current makes that
+* drop proportional to absolute temperature, as is V_DSAT in weak inversion.
+xm14 vbpc   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=0.9  l=4   nf=1  ad=0.261  as=0.261  pd=2.38  ps=2.38    $ 1 uA, wide enough to follow vbn at ss
+xm15 vbpd   vbpd   vdd    vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.5 nf=1  ad=1.305  as=1.305  pd=9.58  ps=9.58    $ density of xm7
+xr15 vbpd   vbpc   vss  sky130_fd_pr__res_high_po  w=0.35  l=250                                                $ 0.2 to 0.3 V for the folding sources
 .ends nukar_ota1

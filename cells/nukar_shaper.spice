@@ -47,21 +47,29 @@ cwout   shout  vss  30f
 xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
 xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
 
-* C1, about 34 fF as two 67 fF gate capacitors in series
-* The common node returns to vss through a diode-connected lvt device, because
-* an off device or a bare junction leaves it near threshold long after
-* power-up. The diode discharges it within microseconds and then leaves it
-* near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=3.00  ad=0.870  as=0.870  pd=6.58  ps=6.58
-xc1s   cm1   sum   cm1  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=3.00  ad=0.870  as=0.870  pd=6.58  ps=6.58
+* C1, about 27 fF as two 55 fF gate capacitors in series
+* PMOS devices in accumulation, gate on the signal node and well, source and
+* drain on the common node. They reach their knee at 0.24 to 0.39 V of
+* gate-to-well bias, where an lvt NMOS needs its threshold (0.40 to 0.50 V),
+* so v1 can rest low enough for OTA1's output cascode at the 20 fC peak. The
+* well leaves no channel-to-substrate capacitance on the common node, which
+* lowered the NMOS pair's effective value, so the pair is smaller for the
+* same gain. The common node returns to vss through a diode-connected lvt
+* device, because an off device or a bare junction leaves it near threshold
+* long after power-up. The diode discharges it within microseconds and then
+* leaves it near 0 V with hundreds of MOhm.
+xc1v   cm1   v1    cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.60  l=2.60  ad=0.754  as=0.754  pd=5.78  ps=5.78
+xc1s   cm1   sum   cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.60  l=2.60  ad=0.754  as=0.754  pd=5.78  ps=5.78
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
 * The tap takes (V_in - V_GS)/R_a, and R_a equals the v1 side of R1, so v1
-* rests at one V_GS of xmls. That tracks the threshold of the C1 devices.
+* rests at one V_GS of xmls. xmls is wide for a low V_GS, so v1 rests low
+* enough for OTA1's output cascode at the 20 fC peak. C2, whose node follows
+* v1, keeps about 100 mV above its overdrive limit at ss 0 C.
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
-xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1     l=13.0        ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1.4   l=13.0        ad=0.406  as=0.406  pd=3.38  ps=3.38
 xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
 * xmld and xmlo are wide for a low saturation voltage, because at ff 70 C
 * only about 0.3 V lies between vdd and in.
@@ -70,19 +78,22 @@ xmlo   tap   lsf   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=2   nf=24 ad
 
 * xmlo's gate through a low-pass, about 80 kHz
 * The tap current reaches v1 through the whole of R1's v1 side, so the noise
-* of xmls, xra and xmld is filtered off before xmlo copies it.
+* of xmls, xra and xmld is filtered off before xmlo copies it. The capacitor
+* returns to vdd, xmlo's source, so supply ripple does not become tap current.
+* It is a PMOS in accumulation with its gate at vdd and its well on the line,
+* sized for 3.7 pF at ff 70 C, where only V_SG(xmld) biases it.
 xrlf   lsd   lsf   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
-xclf   vss   lsf   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
+xclf   lsf   vdd   lsf  lsf  sky130_fd_pr__pfet_01v8      w=32    l=20  nf=8  ad=4.64   as=5.8    pd=34.3  ps=42.9
 
 * replica of v1's rest for stage 2, half the tap current
 * Same length as xmls. Its width allows for the reference divider's current.
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48    l=2   nf=12 ad=6.96   as=8.12   pd=51.5  ps=60.1
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.59  l=13.0        ad=0.171  as=0.171  pd=1.76  ps=1.76
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.83  l=13.0        ad=0.241  as=0.241  pd=2.24  ps=2.24
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
 * taken back out of v1 here rather than through the amplifier.
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=11.1       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1.4   l=11.1       ad=0.406  as=0.406  pd=3.38  ps=3.38
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 

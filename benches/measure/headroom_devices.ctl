@@ -30,10 +30,10 @@ set headroom_devices = (
 + m.xshaper.xota1.xm12.msky130_fd_pr__nfet_01v8
 + m.xshaper.xota1.xm13.msky130_fd_pr__pfet_01v8
 + m.xshaper.xota1.xm18.msky130_fd_pr__pfet_01v8
-+ m.xshaper.xota1.xm14.msky130_fd_pr__nfet_01v8
-+ m.xshaper.xota1.xm15.msky130_fd_pr__pfet_01v8
 + m.xshaper.xota1.xm16.msky130_fd_pr__pfet_01v8
 + m.xshaper.xota1.xm17.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota1.xm14.msky130_fd_pr__nfet_01v8
++ m.xshaper.xota1.xm15.msky130_fd_pr__pfet_01v8
 + m.xshaper.xota2.xm1.msky130_fd_pr__nfet_01v8
 + m.xshaper.xota2.xm2a.msky130_fd_pr__nfet_01v8
 + m.xshaper.xota2.xm2b.msky130_fd_pr__nfet_01v8
