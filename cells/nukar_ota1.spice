@@ -38,5 +38,5 @@ xm17 vbnc   vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=15  nf=1  ad=0.12
 * drop proportional to absolute temperature, as is V_DSAT in weak inversion.
 xm14 vbpc   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=0.9  l=4   nf=1  ad=0.261  as=0.261  pd=2.38  ps=2.38    $ 1 uA, wide enough to follow vbn at ss
 xm15 vbpd   vbpd   vdd    vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.5 nf=1  ad=1.305  as=1.305  pd=9.58  ps=9.58    $ density of xm7
-xr15 vbpd   vbpc   vss  sky130_fd_pr__res_high_po  w=0.35  l=235                                                $ 0.2 to 0.3 V for the folding sources
+xr15 vbpd   vbpc   vss  sky130_fd_pr__res_high_po  w=0.35  l=235                                                $ 0.24 to 0.3 V for the folding sources
 .ends nukar_ota1

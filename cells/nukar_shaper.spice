@@ -66,7 +66,7 @@ xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.2
 * The tap takes (V_in - V_GS)/R_a, and R_a equals the v1 side of R1, so v1
 * rests at one V_GS of xmls. xmls is wide for a low V_GS, so v1 rests low
 * enough for OTA1's output cascode at the 20 fC peak. C2, whose node follows
-* v1, keeps about 100 mV above its overdrive limit at ss 0 C.
+* v1, keeps about 115 mV above its overdrive limit at ss 0 C.
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
 xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1.2   l=13.0        ad=0.348  as=0.348  pd=2.98  ps=2.98
