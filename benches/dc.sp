@@ -24,7 +24,7 @@ xshaper  in    sum   shout  trim3  trim2  trim1  trim0  vdd  0  vbn       nukar_
 
 * C1 knee probe, one C1 device with its well at 0 V
 vc1knee  c1knee  0  0
-xc1knee  0  c1knee  0  0  sky130_fd_pr__pfet_01v8  w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
+xc1knee  0  c1knee  0  0  sky130_fd_pr__pfet_01v8  w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
 
 * ----------------------------------------------------------------------------
 * No leakage

@@ -47,7 +47,7 @@ cwout   shout  vss  30f
 xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
 xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
 
-* C1, about 30 fF as two 60 fF gate capacitors in series
+* C1, about 31 fF as two 62 fF gate capacitors in series
 * PMOS devices in accumulation, gate on the signal node and well, source and
 * drain on the common node. They reach their knee at 0.24 to 0.39 V of
 * gate-to-well bias, where an lvt NMOS needs its threshold (0.40 to 0.50 V),
@@ -58,18 +58,18 @@ xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
 * device, because an off device or a bare junction leaves it near threshold
 * long after power-up. The diode discharges it within microseconds and then
 * leaves it near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
-xc1s   cm1   sum   cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.72  l=2.72  ad=0.789  as=0.789  pd=6.02  ps=6.02
+xc1v   cm1   v1    cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
+xc1s   cm1   sum   cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
 * The tap takes (V_in - V_GS)/R_a, and R_a equals the v1 side of R1, so v1
 * rests at one V_GS of xmls. xmls is wide for a low V_GS, so v1 rests low
 * enough for OTA1's output cascode at the 20 fC peak. C2, whose node follows
-* v1, keeps about 115 mV above its overdrive limit at ss 0 C.
+* v1, keeps about 125 mV above its overdrive limit at ss 0 C.
 * xmls has its body at its source (deep nwell) so that its replica, with
 * source and body at vss, gives the same V_GS.
-xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1.2   l=13.0        ad=0.348  as=0.348  pd=2.98  ps=2.98
+xmls   lsd   in    lss  lss  sky130_fd_pr__nfet_01v8      w=1.1   l=13.0        ad=0.319  as=0.319  pd=2.78  ps=2.78
 xra    lss   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
 * xmld and xmlo are wide for a low saturation voltage, because at ff 70 C
 * only about 0.3 V lies between vdd and in.
@@ -88,12 +88,12 @@ xclf   lsf   vdd   lsf  lsf  sky130_fd_pr__pfet_01v8      w=32    l=20  nf=8  ad
 * replica of v1's rest for stage 2, half the tap current
 * Same length as xmls. Its width allows for the reference divider's current.
 xmlr   vrep  lsd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48    l=2   nf=12 ad=6.96   as=8.12   pd=51.5  ps=60.1
-xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.71  l=13.0        ad=0.206  as=0.206  pd=2.0   ps=2.0 
+xmrd   vrep  vrep  vss  vss  sky130_fd_pr__nfet_01v8      w=0.65  l=13.0        ad=0.189  as=0.189  pd=1.88  ps=1.88
 
 * DC sink at v1 for the tap and stage-2 currents
 * OTA1's class-A output can only sink a few uA, so the level-shift current is
 * taken back out of v1 here rather than through the amplifier.
-xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1.2   l=11.1       ad=0.348  as=0.348  pd=2.98  ps=2.98
+xmsk   v1    vsk   vss  vss  sky130_fd_pr__nfet_01v8      w=1.1   l=11.1       ad=0.319  as=0.319  pd=2.78  ps=2.78
 xrsk   vrep  vsk   vss  sky130_fd_pr__res_high_po   w=0.35  l=500.89
 xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad=4.35   as=4.35   pd=31.7  ps=31.7
 
