@@ -22,6 +22,10 @@ xfb      in    out   vref   vg     vdd    0      vbn                      nukar_
 xpz      out   sum   vg                                                   nukar_pz
 xshaper  in    sum   shout  trim3  trim2  trim1  trim0  vdd  0  vbn       nukar_shaper
 
+* capacitor knee probe, one C1 device with its well at 0 V
+vknee  cap_knee_v  0  0
+xknee  0  cap_knee_v  0  0  sky130_fd_pr__pfet_01v8  w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
+
 * ----------------------------------------------------------------------------
 * No leakage
 * ----------------------------------------------------------------------------
@@ -33,18 +37,16 @@ let mf_isat_na = @m.xfb.xms.msky130_fd_pr__nfet_01v8[id]*1e9
 print vg_v mf_isat_na
 
 * gate capacitor overdrive, lowest of C1, C2, C5 and the stage-2 reference
-* C2, C5 and the reference are pfet_01v8 in accumulation, gate on the signal
-* and well on the common node. Their capacitance reaches two thirds of its
-* plateau by 0.3 V gate to well at every corner (0.27 V at ff 70 C), so that
-* voltage stands in for the threshold of the NMOS devices.
-let accumulation = 0.3
+* Every gate capacitor is a pfet_01v8 in accumulation, gate on the signal and
+* well on its common node. Each entry is that gate-to-well bias here, less the
+* knee of the probe device further down.
 let overdrive = vector(6)
-let overdrive[0] = v(xshaper.v1) - @m.xshaper.xfb1.xc1v.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[1] = v(sum) - @m.xshaper.xfb1.xc1s.msky130_fd_pr__nfet_01v8_lvt[vth]
-let overdrive[2] = v(xshaper.pa) - accumulation
-let overdrive[3] = v(shout) - v(xshaper.xst2.cm5) - accumulation
-let overdrive[4] = v(xshaper.inn) - v(xshaper.xst2.cm5) - accumulation
-let overdrive[5] = v(xshaper.vr2) - accumulation
+let overdrive[0] = v(xshaper.v1) - v(xshaper.xfb1.cm1)
+let overdrive[1] = v(sum) - v(xshaper.xfb1.cm1)
+let overdrive[2] = v(xshaper.pa)
+let overdrive[3] = v(shout) - v(xshaper.xst2.cm5)
+let overdrive[4] = v(xshaper.inn) - v(xshaper.xst2.cm5)
+let overdrive[5] = v(xshaper.vr2)
 let offset_zero = v(sum) - v(in)
 set offset_zero = $&offset_zero
 set first_op = $curplot
@@ -102,11 +104,23 @@ print headroom_csa_mv headroom_csa_peak_mv headroom_replica_mv headroom_replica_
 print headroom_ota1_mv headroom_ota1_peak_mv headroom_ota2_mv headroom_ota2_peak_mv
 print headroom_level_shift_mv headroom_level_shift_peak_mv headroom_bias_mv headroom_bias_peak_mv
 
+* gate capacitor knee
+* The gate capacitors are PMOS devices in accumulation, which have no threshold. Their
+* knee is taken as the gate-to-well bias at which they hold 77 % of their
+* capacitance at 1.2 V, the share that an lvt NMOS gate capacitor holds at
+* its threshold (75 to 79 % over the corners).
+save @m.xknee.msky130_fd_pr__pfet_01v8[cgg]
+dc vknee 0 1.2 0.005
+let knee_share = @m.xknee.msky130_fd_pr__pfet_01v8[cgg]/@m.xknee.msky130_fd_pr__pfet_01v8[cgg][240]
+meas dc cap_knee_v when knee_share=0.77 cross=1
+print cap_knee_v
+
 * worst copy offset and gate-capacitor overdrive
 let offsets = vector(2)
 let offsets[0] = $offset_zero
 let offsets[1] = $offset_leak
 let overdrive = {$first_op}.overdrive
+let overdrive = overdrive - cap_knee_v
 .endc
 .include benches/measure/worst.ctl
 .control
