@@ -4,8 +4,12 @@
 
 .subckt nukar_ota1 inp inn out vdd vss vbn
 * input pair
-xm1  fold_p inp    tail   vss sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9    $ weak inversion gm, 40 um2 for offset
-xm2  fold_n inn    tail   vss sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9    $ matches xm1
+* The pair sits in its own p-well in deep nwell with its body on tail. With
+* the body at vss, its gate-to-body capacitance returned about 30 fF of in to
+* a quiet node, and a sensor returned to vdd then turned supply ripple into
+* input charge.
+xm1  fold_p inp    tail   tail sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9    $ weak inversion gm, 40 um2 for offset
+xm2  fold_n inn    tail   tail sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9    $ matches xm1
 xm3  tail   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=7.2  l=2   nf=4  ad=1.044  as=1.566  pd=8.36  ps=12.54   $ 18 uA tail, 3.6x reference
 
 * folding sources

@@ -178,7 +178,14 @@ xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.
 xrt    vdd   vr2   vss  sky130_fd_pr__res_high_po   w=0.35  l=1101.6
 xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=392.6
 xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2747
-xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=15.1  l=15.1  ad=4.38  as=4.38  pd=30.78  ps=30.78
+
+* reference filter, split between vss and vdd
+* vr2 carries about 0.3 of the supply ripple, so 3 vr2 cancels most of the
+* 2 v1 that stage 2 would otherwise pass to shout while in and v1 follow vdd.
+* The vdd side is a pfet in accumulation with its gate at vdd and its well on
+* vr2, about 0.55 V below.
+xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=12.6  l=12.6  ad=3.65  as=3.65  pd=25.8   ps=25.8
+xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=8.8   l=8.8   ad=2.55  as=2.55  pd=18.2   ps=18.2
 
 .ends nukar_shaper_output
 
