@@ -180,12 +180,14 @@ xrb    vr2   vrep  vss  sky130_fd_pr__res_high_po   w=0.35  l=392.6
 xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2747
 
 * reference filter, split between vss and vdd
-* vr2 carries about 0.3 of the supply ripple, so 3 vr2 cancels most of the
-* 2 v1 that stage 2 would otherwise pass to shout while in and v1 follow vdd.
-* The vdd side is a pfet in accumulation with its gate at vdd and its well on
-* vr2, about 0.55 V below.
+* in, sum and v1 follow vdd's ripple, and stage 2 passes v1's to shout with a
+* gain of 2. The vdd side puts about a quarter of the ripple on vr2, which
+* reaches shout with a gain of 3 and cancels most of it. The split is set for
+* the least worst-case gain over 0.1 to 10 MHz: less capacitance to vdd lets
+* the 1 MHz ripple through, more adds to it near 4 MHz. The vdd side is a pfet
+* in accumulation with its gate at vdd and its well on vr2, about 0.55 V below.
 xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=12.6  l=12.6  ad=3.65  as=3.65  pd=25.8   ps=25.8
-xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=8.8   l=8.8   ad=2.55  as=2.55  pd=18.2   ps=18.2
+xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=8.0   l=8.0   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 .ends nukar_shaper_output
 
