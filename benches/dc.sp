@@ -24,7 +24,7 @@ xshaper  in    sum   shout  trim3  trim2  trim1  trim0  vdd  0  vbn       nukar_
 
 * capacitor knee probe, one C1 device with its well at 0 V
 vknee  cap_knee_v  0  0
-xknee  0  cap_knee_v  0  0  sky130_fd_pr__pfet_01v8  w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
+xknee  0  cap_knee_v  0  0  sky130_fd_pr__pfet_01v8  w=2.70  l=2.70  ad=0.783  as=0.783  pd=5.98  ps=5.98
 
 * ----------------------------------------------------------------------------
 * No leakage

@@ -47,7 +47,7 @@ cwout   shout  vss  30f
 xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
 xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
 
-* C1, about 31 fF as two 62 fF gate capacitors in series
+* C1, about 30 fF as two 60 fF gate capacitors in series
 * PMOS devices in accumulation, gate on the signal node and well, source and
 * drain on the common node. They reach their knee at 0.24 to 0.39 V of
 * gate-to-well bias, where an lvt NMOS needs its threshold (0.40 to 0.50 V),
@@ -58,8 +58,8 @@ xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
 * device, because an off device or a bare junction leaves it near threshold
 * long after power-up. The diode discharges it within microseconds and then
 * leaves it near 0 V with hundreds of MOhm.
-xc1v   cm1   v1    cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
-xc1s   cm1   sum   cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.76  l=2.76  ad=0.800  as=0.800  pd=6.10  ps=6.10
+xc1v   cm1   v1    cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.70  l=2.70  ad=0.783  as=0.783  pd=5.98  ps=5.98
+xc1s   cm1   sum   cm1  cm1  sky130_fd_pr__pfet_01v8      w=2.70  l=2.70  ad=0.783  as=0.783  pd=5.98  ps=5.98
 xcm1   cm1   cm1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * level shift
@@ -106,7 +106,7 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * accumulation with its well at vss, full from 0.7 V on pa.
 .subckt nukar_shaper_pole a b vss
 xr     a     b     vss  sky130_fd_pr__res_high_po   w=0.35  l=60.27
-xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=4.05  l=4.05  ad=1.17  as=1.17  pd=8.68  ps=8.68
+xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=4.15  l=4.15  ad=1.20  as=1.20  pd=8.88  ps=8.88
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------

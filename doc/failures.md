@@ -97,3 +97,43 @@ With ss transistors at 1.7 V, 0 C and low passives, the peaking time is 42.1 ns,
 ## 24. Faster charge loop against the power budget and the peaking band
 
 M1 was raised from 83 to 111 uA (fold sink of 25 fingers over 25 bars), and Cf and each Cpz unit from 206 to 257 fF, because the loop's dependence on the sensor capacitance goes as (1 + k + C_out/Cf)/gm. On the extracted core the 4 fC gain then moved 4.05 to 4.66 % per pF over the corners, and the crosstalk bench gave 4.5 to 4.7 % at tt, ss 70 C and ff 70 C. The change was not kept, for two reasons. The channel drew 393 uW at tt against the 350 uW budget, before the shaper, the bias and the bench reference give back their share. The peaking time at ff 70 C fell to 42.3 ns against 42.5 ns while ss 0 C stayed at 57.3 ns. The split of `make corners` on that design gave (alpha - rho) A of +3.7 ns at ss 0 C and -2.2 ns at ff 70 C, so the active share that does not follow the resistor must shrink first. Cf alone at 257 fF lowers the sensor figure by about 1.2 points and M1 alone at 111 uA by about 1.1 points (schematic, tt and ff 70 C).
+
+## 25. Supply ripple through the PMOS-gate filters
+
+With the sensor returned to vdd, 1 mV of ripple on vdd still gave up to 18 mV at shout (25 dB at 7.9 MHz). The filters of vbp (the CSA load and the fold-sink mirror) and of lsf (the level-shift source) held their capacitors to vss, so the PMOS gates stood still while their sources moved, and the load current carried the ripple into out. A PMOS inversion capacitor with its channel at vdd keeps only 1.2 to 2.1 pF at these lines' V_SG. Both filters now return to vdd through pfet_01v8 devices in accumulation, gate at vdd and well on the line, which keep 3.7 to 4.8 pF over the corners. The lvt device in the same place keeps only 1.2 to 2.1 pF. The supply gain fell to 16 to 20 dB with vbp alone (extracted core).
+
+## 26. Input capacitance returned to quiet nodes
+
+With the PMOS-gate filters on vdd, out still moved 1.5 to 1.9 times the ripple from 1 to 8 MHz while in followed vdd, because part of in's capacitance returned to nodes that stand still: M1's gate-drain capacitance to the fold node, held by the NMOS cascode against a vbnc filtered to vss (58 to 107 fF equivalent), OTA1's input pair to its body at vss (23 to 45 fF) and smaller terms from the level shift's gate and the cascode's body effect. The vbnc filter now returns to vdd as well, so fold follows the ripple, and OTA1's pair sits in its own p-well with the body on tail. The pair's well costs about 8 e of ENC at tt. The cascode's body effect (6 to 12 fF) is left, because its fix is a deep nwell in the drawn core.
+
+## 27. Stage 2 against a quiet reference
+
+Once in, sum and v1 followed vdd, stage 2 passed v1's ripple to shout with its gain of 2 against a reference filtered to vss. Splitting the reference filter between vss and vdd puts part of the ripple on vr2, whose gain to shout is 3. The split trades two peaks of the supply gain: a quarter of the capacitance to vdd leaves 0.2 dB at 1 MHz at ss 70 C, a third adds up near 4 MHz (+0.55 dB at ss 70 C on the extracted core). The vdd side is now 8.0/8.0 um, which gives -0.18 to -0.84 dB over the corners (extracted core). The first attempt at this split, before the input paths of note 26 were closed, raised the 8 MHz gain, because v1's ripple there was three times vdd's and in opposite phase.
+
+## 28. Narrow mirror devices in the bias cell
+
+Halving the bias mirrors with devices 0.42 to 0.5 um wide put them in the kit's narrow-width bin, whose ratio to a 1 um reference moved by up to 13 % across the corners (M1 -7.7 % at tt and -17 % at ss 70 C). The vbp feed now copies the generator's 5 um unit diode, and the fold-sink mirror's diode is 1/8 um over a longer degeneration bar. M1's replica sink copies the same unit diode instead of the bench reference, so the replica's density follows M1 across corners (within 1 to 9 %, against 6 to 15 % before). The vbnc branch stays at 1.4 uA: two 0.42/18 um devices in series held its level, but the lower one sits in triode and reads -420 to -590 mV in the bias headroom row.
+
+## 29. C5 and C1 as accumulation capacitors
+
+The NMOS C5 pair passed only 48 fF, not the 60 fF of its static value, because its gate-to-bulk charge went to vss. A PMOS pair sized for 60 fF passed 59 fF and cut the 4 fC pulse by 7.5 %. C5 is now 3.43/3.43 um a side, 48 fF in the circuit, and C2 was enlarged to re-centre the peaking time, since the PMOS pair puts no bulk capacitance on inn and stage 2 became about 1 ns faster. C1 went the same way: the PMOS pair cost 4 % of pulse height at the NMOS pair's static value, and is now 2.76 um a side against 3.00.
+
+## 30. OTA1's cascode bias and OTA2's cascode bias with temperature
+
+The strong-inversion diode that set OTA1's vbpc gave the folding source 90 mV at ss 0 C and 129 mV at ss 70 C. An hvt diode in moderate inversion only halved the spread, and a longer diode less a resistive drop took the output cascode to 17 mV at the ss 70 C peak. vbpc now comes from a diode at the cascode's density over a 235 um bar, whose drop rises with absolute temperature as a weak-inversion V_DSAT does. The folding source keeps 110 to 136 mV. OTA2's xm14 had the same fault and moved the split between xm6 and xm7 by 51 mV from 0 to 70 C. It is now 1/1.85 um near weak inversion over a 60 um bar, and the spread is about 30 mV.
+
+## 31. Stage 2's reference in stage 1's DC balance
+
+Resting the divider of vr2 at vrep lowered vrep by 50 mV and took the copy offset to 5.4 mV at ss 70 C, and a lower shout cut stage 2's DC current into v1 by 0.2 to 0.4 uA, which OTA1's output had to make up. The divider now keeps about 0.19 uA flowing from vr2 into vrep. A resistor from inn to vss that lowered OTA2's tail was also taken out, because its bar capacitance at inn slowed stage 2 by 0.7 ns at ss 0 C. Lowering v1 by 55 to 145 mV (xmls at 1.4 um) took headroom_ota2 to -27 and -45 mV and the ss 70 C peak to 57.6 ns, because shout follows half of any common drop of v1 and vrep, so v1 rests only 12 to 21 mV lower than before.
+
+## 32. OTA2's input offset
+
+xm1 is one 2/0.25 um unit against seven for xm2, so inn - vr2 has a sigma of 6.6 mV over the mismatch run at tt against the 2.5 mV row. Three attempts were run and none was kept.
+- The pair at 1 : 7 units of 4.5/0.75 um gave 3.22 mV. Its gate capacitance at inn lowered stage 2's feedback factor, the peaking time rose 2.9 ns at tt and reached 61.1 ns at ss 0 C, and the lower threshold of the longer devices raised the tail 36 to 41 mV, which left the cascode xm4 at -6 mV at the ff 70 C peak.
+- xm1 at 11.2/1.4 um against seven units of 2.8/0.35 um gave 2.30 mV, but the thresholds of the two lengths differ, so the pair carried a systematic offset of 60 to 71 mV and OTA2's load fell to -58 mV at ss 70 C.
+- Two units of 4/0.5 um for xm1 against seven for xm2, with the replica current doubled to keep the density, gave 2.42 mV and a systematic offset within 1.7 mV. The tail rose, which left xm4 44 mV at the ff 70 C peak against 50 mV, and the peaking time rose 0.6 to 1.1 ns, to 57.7 ns at ss 0 C.
+The row needs about 14 um2 of gate on the inn side. Its capacitance and the lower threshold of devices long enough for that area cost stage 2 the speed and the room at the peak that its current gives today, so the row stays open until stage 2 is reworked with the faster charge loop.
+
+## 33. A loop variable named scale
+
+The load bench first looped over the capacitor's scale in a variable called scale, which ngspice reads as its own option (1e-6 under the kit's settings). The printed loads all read 1e-6 pF. The variable is now cell_pf.
