@@ -179,8 +179,8 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S1
      - 10 mV at 1 MHz on vdd gives about 250 mV at shout with the sensor returned to ground, 78 mV with it returned to vdd.
      - serious
-     - Not yet repaired. The supply bench measures it: 25.3 dB at tt (7.9 MHz) with the sensor returned to vdd and 41.1 dB with it returned to ground. The PMOS-gate filters still return to vss.
-     - supply bench, row supply_rejection (pending)
+     - Repaired. The filters of vbp, vbnc and the level shift's gate return to vdd through pfet_01v8 devices in accumulation, OTA1's input pair has its body on tail, and stage 2's reference filter is split between vss and vdd (failure notes 25 to 27). The largest gain is -0.18 to -0.84 dB over the corners with the sensor returned to vdd, and about 39 dB with it returned to ground.
+     - supply bench, row supply_rejection
    * - S2
      - 20 fC into a strip with a third of its capacitance to its neighbour gives 7.5 % of the pulse in the neighbour.
      - serious
@@ -189,18 +189,18 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S3
      - M1 draws 44 % of the power while the charge loop is starved; OTA2's pull-up and the bench reference take more than they need.
      - serious
-     - Not yet repaired. The faster loop alone took 393 uW at tt; the current must first come out of OTA2's pull-up, the reference and OTA1's output branch.
+     - In part. The bench reference is 2.5 uA and the bias lines carry 14 uA in all, which gives back 21 uW (320 uW at tt). OTA2's pull-up keeps its current, because its pole on the load is part of the pulse (T1). The faster charge loop is the next step.
      - rows power_budget, sensor_gain_change (pending)
    * - S4
      - OTA1's and OTA2's headroom rows fail at ss 70 C, because the NMOS gate capacitors pin v1 and shout high.
      - serious
-     - Not yet repaired.
-     - rows headroom_ota1, headroom_ota1_peak, headroom_ota2, headroom_ota2_peak (pending)
+     - Repaired. C1, C2, C5 and the reference capacitor are pfet_01v8 devices in accumulation, whose knee lies 0.24 to 0.38 V above their well, so v1 and shout rest where the stages need them. shout rests near 0.71 vdd from a divider on vdd and vrep. OTA2's cascode bias tracks its load over temperature and its cascode is twice as wide. The least figures over the corners are 110 mV (OTA1 at rest), 75 mV (OTA1 at the peak), 110 mV (OTA2 at rest, 116 mV at ss 70 C) and 61 mV (OTA2 at the peak).
+     - rows headroom_ota1, headroom_ota1_peak, headroom_ota2, headroom_ota2_peak, capacitor_overdrive
    * - S5
      - OTA2's input device xm1 is one 2/0.25 um unit, so inn - vr2 has a sigma of 7.2 mV.
      - serious
-     - Not yet repaired.
-     - a row ota2_offset is to come with the repaired pair
+     - Not repaired. The row is in place and reads 5.9 mV. Three larger pairs reached 2.3 to 3.2 mV, but each cost stage 2 its speed or its room at the peak (failure note 32).
+     - row ota2_offset (pending)
    * - S6
      - The trim covers about 1 ns a side while the resistor corner moves the peaking time by about 15 %.
      - serious
@@ -229,7 +229,7 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S11
      - OTA1's cascode bias comes from a strong-inversion diode, so its split of room moves the wrong way with temperature.
      - minor
-     - Not yet repaired.
+     - Repaired. vbpc is a diode at the cascode's density over a poly bar, whose drop rises with absolute temperature as the folding sources' saturation voltage does (failure note 30).
      - headroom_ota1 rows
    * - S12
      - A DC-coupled unipolar channel cannot meet 1 % peak shift at 1 MHz; the mean shift is rate times the pulse area.
@@ -269,8 +269,8 @@ The revised plan for the supply, headroom, modes and column work was reviewed be
    * - Q4
      - The pipeline switch measures 7.8 kOhm at 0.9 V at ss 0 C, where the 20 fC peak lands.
      - serious
-     - Not yet repaired; shout still rests high.
-     - inl at ss 0 C
+     - Repaired. The bench's cell has a write switch of lvt devices, at most 0.70 kOhm from 0.7 to 1.55 V at ss 0 C, which is the load the datasheet specifies. INL on the cell's capacitor is at most 0.25 %.
+     - rows inl and inl_stored
    * - Q5
      - The low-power setting lowers the CSA's headroom, and toggling it moves in by about 37 mV.
      - minor
@@ -279,10 +279,85 @@ The revised plan for the supply, headroom, modes and column work was reviewed be
    * - Q6
      - A PMOS inversion capacitor on a bias line keeps only 1.1 to 2.1 pF of 3.8 pF.
      - minor
-     - To come with the filters returned to vdd, with their full capacitance.
+     - Repaired. The filters on vdd are pfet_01v8 devices in accumulation, gate at vdd and well on the line, which keep 3.0 to 4.8 pF over the corners. The bias lines' share of the output noise is 0.25 to 0.27 %.
      - supply bench; enc noise shares
    * - Q7
      - Enabling calibration while cal_in sits off its rest injects 20 fC.
      - minor
      - To come with the calibration cell and its sequencing rule in the datasheet.
      - calibration bench
+
+6. Findings on the supply and charge-loop work
+==============================================
+
+The channel was reviewed again after the supply and crosstalk benches had landed. The table below gives each finding and its state. Figures are from ``signoff run signoff/nukar.toml`` with nukar_front extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Stage 2's pole rides on the load: the 4 fC pulse peaks at 45.8, 49.6 and 55.2 ns into 0.5, 1 and 2 pF at tt, and the MIM cell moves with the capacitor corner.
+     - serious
+     - The load is specified rather than buffered: the 1 pF cell with a write switch of at most 2 kOhm over the output range. The load bench gives the peaking time and gain against the cell's capacitance, and the datasheet plots them. The MIM term stays in the peaking budget.
+     - load bench (no row); row inl_stored
+   * - T2
+     - Moving current into M1 before any left the shaper took 393 uW and the ff 70 C peak to 42.3 ns.
+     - serious
+     - The bench reference is now 2.5 uA and the bias lines carry 14 uA, so the channel draws 320 uW at tt with M1 unchanged. The faster charge loop is the next step.
+     - power_budget; corner split; sensor and crosstalk rows (pending)
+   * - T3
+     - The kit's poly moves with the transistor corners as well, through its width, and the bars' substrate capacitance does not enter the pulse.
+     - minor
+     - Taken into the budget. ``make corners`` now splits each extreme corner's move into the resistor, the capacitor corner and the transistors, and names the term that holds code 8 back from 43.0 to 57.0 ns.
+     - doc/corners.md
+   * - T4
+     - S1, S4, S5, S11, Q4 and Q6 were untouched.
+     - serious
+     - S1, S4, S11, Q4 and Q6 are repaired (section 4 and 5 above). S5 is not (row ota2_offset).
+     - supply, dc and offset rows
+   * - T5
+     - The datasheet named a supply plot that no commit carried.
+     - minor
+     - ``make datasheet`` draws doc/datasheet_supply.png and doc/datasheet_load.png, both committed.
+     - datasheet
+
+7. Findings on the third revision of the plan
+=============================================
+
+The plan's first answer to T1, a PMOS follower driving the load, was reviewed before the work. The table below gives each finding and how the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - A PMOS follower does not fit below the telescopic OTA2 at either ss corner.
+     - serious
+     - No buffer. OTA2 stays telescopic, and its levels were moved instead (S4).
+     - rows headroom_ota2 and headroom_ota2_peak
+   * - U2
+     - A 15 uA follower adds 3 to 6.5 ns and still moves with the load.
+     - serious
+     - No buffer; the load is specified (T1).
+     - load bench
+   * - U3
+     - The stored sample is not shout: INL at the cell's capacitor was 2.33 % at ss 0 C and 100 nA, because of the bench's transmission gate.
+     - serious
+     - The cell's write switch is lvt, at most 0.70 kOhm over 0.7 to 1.55 V at ss 0 C. The inl, channel and peak benches also print their figures at the cell's capacitor.
+     - row inl_stored
+   * - U4
+     - A buffer and a folded-cascode OTA2 would take 375 to 390 uW.
+     - serious
+     - No buffer. The current that the bench reference and the bias gave back (21 uW) is left for the charge loop.
+     - power_budget
