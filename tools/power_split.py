@@ -50,7 +50,7 @@ BRANCHES = [
     ("shaper", "trim switch wells",  "nukar_shaper_output",   "xt* xd*"),
     ("shaper", "OTA2 output",        "nukar_ota2",            "xm6 xm7"),
     ("shaper", "OTA2 servo",         "nukar_ota2",            "xm8 xm9"),
-    ("shaper", "OTA2 bias",          "nukar_ota2",            "xm11 xm12 xrpc xm15"),
+    ("shaper", "OTA2 bias",          "nukar_ota2",            "xm11 xm12 xm14 xrpc xm15"),
     ("shaper", "trim inverters",     "nukar_trim_inverter",   "xp"),
     ("bench",  "bench reference",    TOP,                     "iref rrefout"),
     ("bench",  "sensor return",      TOP,                     "creturn"),
