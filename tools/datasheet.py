@@ -40,7 +40,7 @@ SIGNAL_S = 1e-6
 EXTRACTED = "* nukar_front, extracted by Magic"
 SIZE_IN = (6.4, 4.0)
 DPI = 100
-NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 
 
 class Failure(Exception):
@@ -79,7 +79,10 @@ def signoff_sim(bench, corner, extra=()):
     printed = re.findall(rf"^{bench} {corner}(?: [^:]*)?: (.*)$", run.stdout, re.MULTILINE)
     if len(printed) != 1:
         raise Failure(f"{' '.join(command)} printed {len(printed)} lines of figures, not one (exit {run.returncode})\n{output}")
-    figures = {name: float(value) for name, value in re.findall(rf"(\w+)=({NUMBER})", printed[0])}
+    # a name printed twice in one run shows as low..high; only equal ends give a figure
+    figures = {}
+    for name, low, high in re.findall(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?", printed[0]):
+        figures[name] = float(low) if not high or float(high) == float(low) else math.nan
 
     # a missed row exits non-zero as well, and its figure still stands
     rows = re.findall(r"^row (\S+), (met|missed|not measured)", run.stdout, re.MULTILINE)

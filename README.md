@@ -1,6 +1,6 @@
 # Nukar
 
-Nukar is one charge-sensitive readout channel for silicon microstrip sensors, built as transistor-level IP on SKY130 1.8 V devices. A 4 fC minimum-ionizing signal from a 3 pF sensor becomes a 50 ns CR-RC2 pulse of about 21 mV/fC, which drives a 1 pF analogue pipeline cell. The channel is fed by a 10 uA bench current reference and draws about 340 uW at 1.8 V (section 2 gives the run behind these figures).
+Nukar is one charge-sensitive readout channel for silicon microstrip sensors, built as transistor-level IP on SKY130 1.8 V devices. A 4 fC minimum-ionizing signal from a 3 pF sensor becomes a 50 ns CR-RC2 pulse of about 19.6 mV/fC, which drives a 1 pF analogue pipeline cell through its write switch. The channel is fed by a 2.5 uA bench current reference and draws about 320 uW at 1.8 V (section 2 gives the run behind these figures).
 
 Its pole-zero network is the point of the design. The PMOS of the network (Mpz) is made of k = 2 separate copies of the feedback PMOS (Mf), with the same gate and with source, body and drain at the same voltages, so the current into the shaper is exactly k times the current that reached the feedback network. The cancellation therefore holds across corners, leakage and Mf's own nonlinearity without trimming.
 
@@ -23,7 +23,7 @@ The signal path is shown below. Every block is a SPICE subcircuit in `cells/`, w
                                                                               R5 || C5 feedback   (+) vr2
 ```
 
-The CSA is a folded cascode with an lvt PMOS input (M1, 600/0.65 um at 83 uA and about 1.29 mS at tt, from an operating point of the schematic). Its output `out` and the feedback side `fbout` are separate ports of nukar_front, joined in nukar_channel, so the stability benches break the charge loop outside the drawn cell. Stage 1 (OTA1 with R1 || C1) integrates the copied current, which gives the CR part and the first pole. R2 C2 is a passive pole, and stage 2 (OTA2, inverting, gain R5/(R2+R4) = 2) gives the second pole with R5 C5. The time constants use res_high_po bars and MOS gate capacitors, because the kit's gate capacitance does not move across corners. Every current that sets a gm comes from a constant-gm generator on a res_high_po bar of the shaper's kind, so the active share of the pulse moves with the resistors. shout rests about 0.35 to 0.5 V below VDD and falls with the signal.
+The CSA is a folded cascode with an lvt PMOS input (M1, 600/0.65 um at 83 uA and about 1.29 mS at tt, from an operating point of the schematic). Its output `out` and the feedback side `fbout` are separate ports of nukar_front, joined in nukar_channel, so the stability benches break the charge loop outside the drawn cell. Stage 1 (OTA1 with R1 || C1) integrates the copied current, which gives the CR part and the first pole. R2 C2 is a passive pole, and stage 2 (OTA2, inverting, gain R5/(R2+R4) = 2) gives the second pole with R5 C5. The time constants use res_high_po bars and MOS gate capacitors, because the kit's gate capacitance does not move across corners. Every current that sets a gm comes from a constant-gm generator on a res_high_po bar of the shaper's kind, so the active share of the pulse moves with the resistors. shout rests near 0.71 VDD and falls with the signal.
 
 ## 2. Results
 
