@@ -187,7 +187,7 @@ xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2747
 * the 1 MHz ripple through, more adds to it near 4 MHz. The vdd side is a pfet
 * in accumulation with its gate at vdd and its well on vr2, about 0.55 V below.
 xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=12.6  l=12.6  ad=3.65  as=3.65  pd=25.8   ps=25.8
-xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=8.0   l=8.0   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=7.8   l=7.8   ad=2.26  as=2.26  pd=16.18  ps=16.18
 
 .ends nukar_shaper_output
 

@@ -136,7 +136,7 @@ The table below lists the cells. nukar_shaper and nukar_channel are hierarchy le
 | nukar_front | in out fbout sum vref vdd vss vbn vbs vbnc vbp | the three cells above, drawn |
 | nukar_ota1, nukar_ota2 | inp inn out vdd vss vbn | folded-cascode OTA; class-AB telescopic OTA |
 | nukar_shaper | in sum shout trim3 trim2 trim1 trim0 vdd vss vbn | stage 1, level shift, RC pole, stage 2, trim switches |
-| nukar_bias | iref vdd vss vbn vbs vbnc vbp vref | constant-gm generator, filtered bias lines, fold-sink mirror diode, M1's replica giving vref |
+| nukar_bias | iref vdd vss vbn vbs vbnc vbp vref | constant-gm generator, filtered bias lines (vbp and vbnc filtered to vdd), fold-sink mirror diode, M1's replica giving vref |
 | nukar_channel | in shout iref trim3 trim2 trim1 trim0 vdd vss | the whole channel |
 
 Two port lists differ from the plan. nukar_csa, nukar_front and nukar_bias have no vbpc, because the CSA load has no PMOS cascode: at ff 70 C only V_SG(M1), about 0.25 V, lies between the output and vdd, and a cascoded load does not saturate there. OTA1 takes `in` itself as its reference with no low-pass, for the reasons given in section 5.
@@ -145,12 +145,16 @@ The trim pins are static CMOS levels. The code switches binary-weighted segments
 
 ## 5. Design notes
 
-The constant-gm generator is a weak-inversion NMOS pair of 1 and 8 units over a 60 um res_high_po bar with a 1 : 1 PMOS mirror, so its current is n UT ln(8) / R. A weak-inversion gm fed from it is ln(8) / R. Its output diode sits at the density of the bench reference's diode, so every mirror keeps its typical current, and the bench reference starts the generator and sets M1's replica. The generator runs at 1.14 uA at tt and 0.94 to 1.46 uA over the corners; the powerup bench prints its settled current.
+The constant-gm generator is a weak-inversion NMOS pair of 1 and 8 units over a 60 um res_high_po bar with a 1 : 1 PMOS mirror, so its current is n UT ln(8) / R. A weak-inversion gm fed from it is ln(8) / R. Its output diode sits at the density of the bench reference's diode, so every mirror keeps its typical current. The 2.5 uA bench reference only starts the generator, and M1's replica copies the generator's unit diode, so its density follows M1 over the corners. The generator runs at 1.14 uA at tt and 0.94 to 1.46 uA over the corners; the powerup bench prints its settled current.
 
 OTA1's reference is `in` itself. A series resistor on `in` adds its thermal noise current at the input like a second feedback resistor, and a pseudo-resistor large enough to be quiet cannot settle within the 100 us start-up. With V(sum) following V(in) at every frequency, Cpz and Mpz see exactly the voltage across Cf and Mf.
 
 v1 rests one V_GS of an NMOS above ground. The level-shift current (V_in - V_GS)/R_a enters R1 at 0.62 of its length from v1, and R_a equals that part of R1, so the rest level tracks the threshold of the C1 gate capacitors and leaves room above for the signal. The tap rests near V_in, so it is placed where it follows little of v1's swing. A half-current replica of that V_GS is the bottom of stage 2's reference divider, and a mirrored sink takes the level-shift current back out of v1.
 
-C1 and C5 are floating pairs of NMOS gate capacitors. Their common nodes return to vss through a diode-connected lvt device, which discharges them within microseconds of power-up and then leaves them at 0 V with hundreds of MOhm.
+C1 and C5 are floating pairs of pfet_01v8 gate capacitors in accumulation, with the gate on the signal node and the well, source and drain on a common node. Their common nodes return to vss through a diode-connected lvt device, which discharges them within microseconds of power-up and then leaves them near 0 V with hundreds of MOhm. C2 and the reference capacitor are single devices of the same kind with the well at vss. An accumulation device reaches its knee (77 % of its full capacitance, the share an lvt NMOS holds at threshold) 0.24 to 0.38 V above its well, so v1 and shout rest where the OTAs keep their room, with no threshold below them. The dc bench's capacitor_overdrive row measures that knee on a probe device at each corner.
+
+The channel rejects supply ripple with the sensor returned to vdd. M1, the CSA load, the level shift and every PMOS gate filter are referred to vdd (the filters return to vdd through pfet_01v8 devices in accumulation, gate at vdd and well on the line), the CSA cascode's gate is filtered to vdd so the fold node follows the ripple, and OTA1's input pair has its body on tail, so `in`, `sum` and v1 follow vdd together. Stage 2 would pass v1's ripple with its gain of 2 against a quiet reference, so about a quarter of vr2's filter capacitance returns to vdd, and vr2's own gain of 3 cancels most of it.
+
+The channel is specified for its load rather than buffered from it, because a buffer would cost the current that the charge loop needs: a pipeline cell of 1 pF behind a write switch of at most 2 kOhm from 0.7 to 1.55 V. The testbench's cell uses lvt devices (at most 0.70 kOhm at ss 0 C), and the inl, channel and peak benches also read the sample on the cell's capacitor.
 
 The design failures met while building the channel are in `doc/failures.md`, and the findings of the reviews with the runs that cover them are in `doc/design_review.rst`.

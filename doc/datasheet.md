@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-Nukar is a charge-sensitive readout channel for silicon microstrip sensors, built from the SKY130 1.8 V devices. It takes the signal of a 3 pF strip, amplifies it in a folded-cascode charge amplifier and shapes it into a unipolar CR-RC2 pulse of 50 ns peaking time and about 21 mV/fC. The output drives one cell of an analogue pipeline (a closed transmission gate into 1 pF). Every block is transistor-level SPICE. The charge amplifier core (nukar_front) is drawn, and its figures come from its extracted netlist.
+Nukar is a charge-sensitive readout channel for silicon microstrip sensors, built from the SKY130 1.8 V devices. It takes the signal of a 3 pF strip, amplifies it in a folded-cascode charge amplifier and shapes it into a unipolar CR-RC2 pulse of 50 ns peaking time and about 19.6 mV/fC. The output drives one cell of an analogue pipeline, a write switch into 1 pF, which is part of the pulse's shaping and is specified in section 4. Every block is transistor-level SPICE. The charge amplifier core (nukar_front) is drawn, and its figures come from its extracted netlist.
 
 The pole-zero network is built from k = 2 separate copies of the feedback device Mf and of the feedback capacitor Cf, with the same gate voltage and with source, body and drain at the same voltages as Mf. The current that reaches the shaper is then exactly k times the current through the feedback network, so the cancellation follows Mf over corners, leakage and Mf's own nonlinearity with no adjustment. The leakage current passes the network at DC and moves the output baseline (about 110 mV at 100 nA).
 
@@ -27,7 +27,7 @@ The signal path is shown below. OTA1 holds `sum` at the input voltage, so Cpz an
                                                                               R5 || C5 feedback   (+) vr2
 ```
 
-nukar_bias derives every bias current from a constant-gm generator on a res_high_po bar, started and scaled by the 10 uA reference at `iref`. Stage 1 (OTA1 with R1 || C1) integrates the copied current and gives the CR part with the first pole, R2 C2 is a passive pole, and stage 2 (OTA2 with R5 || C5, inverting gain 2) gives the second pole. The time constants use res_high_po bars and MOS gate capacitors.
+nukar_bias derives every bias current from a constant-gm generator on a res_high_po bar, which the 2.5 uA reference at `iref` starts. Stage 1 (OTA1 with R1 || C1) integrates the copied current and gives the CR part with the first pole, R2 C2 is a passive pole, and stage 2 (OTA2 with R5 || C5, inverting gain 2) gives the second pole. The time constants use res_high_po bars and MOS gate capacitors.
 
 ## 3. Pins
 
@@ -36,8 +36,8 @@ The channel's pins are those of nukar_channel. The table below lists them.
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | sensor strip, DC-coupled, resting one V_SG of M1 below vdd |
-| shout | output | shaped pulse, falling with the input charge, resting 0.3 to 0.5 V below vdd |
-| iref | input | bias reference, 10 uA fed into the pin from vdd by an external source |
+| shout | output | shaped pulse, falling with the input charge, resting near 0.71 vdd |
+| iref | input | start-up reference, 2.5 uA fed into the pin from vdd by an external source |
 | trim3 to trim0 | input | peaking-time trim code, static CMOS levels, trim3 the most significant |
 | vdd | supply | 1.8 V |
 | vss | supply | ground |
@@ -54,11 +54,15 @@ Every figure of this datasheet was simulated under the conditions below, unless 
 | Sensor capacitance | 3 pF |
 | Sensor leakage | 0 to 100 nA |
 | Signal | 0.5 to 20 fC, 5 ns current pulse with 0.5 ns edges |
-| Load | pipeline cell, a closed transmission gate into a 1 pF MIM capacitor |
-| Reference | 10 uA at `iref` |
+| Load | pipeline cell, a closed write switch of at most 2 kOhm from 0.7 to 1.55 V into a 1 pF MIM capacitor |
+| Reference | 2.5 uA at `iref` |
 | Trim code | 8 (trim3 high), set once at the typical corner |
 
-The sensor's bias return must be vdd, the rail of M1's source. M1 holds `in` one V_SG below vdd, so a sensor returned to ground turns every ripple on vdd into input charge (C_det times the ripple). The supply bench gives the largest gain from vdd to `shout` over 0.1 to 10 MHz as 25.3 dB with the sensor returned to vdd and 41.1 dB with it returned to ground (`signoff sim signoff/nukar.toml supply --corner tt`, extracted core). The channel's own rejection is not yet within its 0 dB aim, so the supply must be filtered on the board for now. `make datasheet` draws both curves into doc/datasheet_supply.png, which this edition does not yet carry.
+The sensor's bias return must be vdd, the rail of M1's source. M1 holds `in` one V_SG below vdd, so a sensor returned to ground turns every ripple on vdd into input charge (C_det times the ripple). The figure below gives the gain from vdd to `shout` with both returns (`signoff sim signoff/nukar.toml supply --corner tt` in `make datasheet`, extracted core). With the sensor returned to vdd the largest gain over 0.1 to 10 MHz is -0.6 dB at tt and -0.18 to -0.84 dB over the corners. With the sensor returned to ground it is 39 dB.
+
+![Supply rejection](datasheet_supply.png)
+
+The load is part of the pulse, because stage 2's output pole rests on it. The channel is specified for a pipeline cell of 1 pF behind a write switch of at most 2 kOhm from 0.7 to 1.55 V, which the testbench's cell (lvt devices, at most 0.70 kOhm at ss 0 C, 1.7 V) meets. Section 7.1 gives the pulse against the cell's capacitance.
 
 ## 5. Electrical characteristics
 
@@ -167,7 +171,13 @@ The figure below shows the output for 4 and 20 fC at 0 and 100 nA leakage, from 
 
 ![Output pulses](datasheet_pulses.png)
 
-The figure below gives the peaking time and the 4 fC gain at the five corners, from the peak and channel benches of `signoff sim` in `make datasheet`, with the extracted core. The peaking time spans 42.7 to 57.3 ns, inside the 42.5 to 57.5 ns band by 0.2 ns at each end, because the res_high_po corner with its temperature coefficient moves every shaping resistor by about 16 % each way.
+The figure below gives the peaking time and the 4 fC gain at the five corners, from the peak and channel benches of `signoff sim` in `make datasheet`, with the extracted core. The peaking time spans 43.0 to 56.9 ns, inside the 42.5 to 57.5 ns band by at least 0.5 ns at each end, because the res_high_po corner with its temperature coefficient moves every shaping resistor by about 16 % each way. doc/corners.md splits each extreme corner's move into the resistor, the capacitor corner and the transistors.
+
+### 7.1 Load
+
+The figure below gives the peaking time and the 4 fC gain against the pipeline cell's capacitance, from the load bench at tt with the extracted core (`make datasheet`). The cell's MIM capacitor is scaled by area behind the same write switch. Against 1 pF, 0.5 to 2 pF move the peaking time by -3.5 to +5.5 ns and the gain by +2.8 to -7.6 %. A pipeline whose write bus or cells add capacitance must budget this move.
+
+![Peaking time and gain against the load](datasheet_load.png)
 
 ![Peaking time and gain at the corners](datasheet_corners.png)
 
@@ -190,7 +200,7 @@ Under Poisson arrivals of 4 fC signals the model superposes the simulated 4 fC r
 
 ## 9. Power
 
-The channel draws its power from vdd alone, bench reference included. The table below splits the idle supply current by branch, from one transient of the schematic cells at tt, 1.8 V, 27 C and trim code 8, averaged from 10 to 20 us (`make power-split`). The branch currents of the drawn core are those of its schematic, since the extraction adds capacitance only, and the total equals the power bench's 341 uW. M1 takes 44 % and the two OTAs 37 %. The rows at zero are devices whose only path to vdd is a well or a gate.
+The channel draws its power from vdd alone, bench reference included. The table below splits the idle supply current by branch, from one transient of the schematic cells at tt, 1.8 V, 27 C and trim code 8, averaged from 10 to 20 us (`make power-split`). The branch currents of the drawn core are those of its schematic, since the extraction adds capacitance only, and the total equals the power bench's 320 uW. M1 takes 46 % and the two OTAs 40 %. The bench reference only starts the constant-gm generator, so it carries 2.5 uA. The rows at zero are devices whose only path to vdd is a well or a gate.
 
 <!-- generated by tools/doc_tables.py: power -->
 | Branch            | Block  | Current (uA) | Power (uW) | Share (%) |

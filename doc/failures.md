@@ -108,7 +108,7 @@ With the PMOS-gate filters on vdd, out still moved 1.5 to 1.9 times the ripple f
 
 ## 27. Stage 2 against a quiet reference
 
-Once in, sum and v1 followed vdd, stage 2 passed v1's ripple to shout with its gain of 2 against a reference filtered to vss. Splitting the reference filter between vss and vdd puts part of the ripple on vr2, whose gain to shout is 3. The split trades two peaks of the supply gain: a quarter of the capacitance to vdd leaves 0.2 dB at 1 MHz at ss 70 C, a third adds up near 4 MHz (+0.55 dB at ss 70 C on the extracted core). The vdd side is now 8.0/8.0 um, which gives -0.18 to -0.84 dB over the corners (extracted core). The first attempt at this split, before the input paths of note 26 were closed, raised the 8 MHz gain, because v1's ripple there was three times vdd's and in opposite phase.
+Once in, sum and v1 followed vdd, stage 2 passed v1's ripple to shout with its gain of 2 against a reference filtered to vss. Splitting the reference filter between vss and vdd puts part of the ripple on vr2, whose gain to shout is 3. The split trades two peaks of the supply gain: a quarter of the capacitance to vdd leaves 0.2 dB at 1 MHz at ss 70 C, a third adds up near 4 MHz (+0.55 dB at ss 70 C on the extracted core). The vdd side is now 7.8/7.8 um, which gives -0.08 to -0.64 dB over the corners (extracted core), the largest near 2 MHz at ss 70 C. The split was set once more after C1 and C2 were trimmed for the gain and the peaking band, which had moved ss 70 C to +0.015 dB with the vdd side at 8.0/8.0 um. The first attempt at this split, before the input paths of note 26 were closed, raised the 8 MHz gain, because v1's ripple there was three times vdd's and in opposite phase.
 
 ## 28. Narrow mirror devices in the bias cell
 
