@@ -179,7 +179,7 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S1
      - 10 mV at 1 MHz on vdd gives about 250 mV at shout with the sensor returned to ground, 78 mV with it returned to vdd.
      - serious
-     - Repaired. The filters of vbp, vbnc and the level shift's gate return to vdd through pfet_01v8 devices in accumulation, OTA1's input pair has its body on tail, and stage 2's reference filter is split between vss and vdd (failure notes 25 to 27). The largest gain is -0.18 to -0.84 dB over the corners with the sensor returned to vdd, and about 39 dB with it returned to ground.
+     - Repaired. The filters of vbp, vbnc and the level shift's gate return to vdd through pfet_01v8 devices in accumulation, OTA1's input pair has its body on tail, and stage 2's reference filter is split between vss and vdd (failure notes 25 to 27). The largest gain is -0.08 to -0.64 dB over the corners with the sensor returned to vdd, and about 39 dB with it returned to ground. The margin is thin at ss 70 C, and the ss 0 C crossing with low passives reads +0.14 dB (pending crossing row).
      - supply bench, row supply_rejection
    * - S2
      - 20 fC into a strip with a third of its capacitance to its neighbour gives 7.5 % of the pulse in the neighbour.
@@ -194,7 +194,7 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S4
      - OTA1's and OTA2's headroom rows fail at ss 70 C, because the NMOS gate capacitors pin v1 and shout high.
      - serious
-     - Repaired. C1, C2, C5 and the reference capacitor are pfet_01v8 devices in accumulation, whose knee lies 0.24 to 0.38 V above their well, so v1 and shout rest where the stages need them. shout rests near 0.71 vdd from a divider on vdd and vrep. OTA2's cascode bias tracks its load over temperature and its cascode is twice as wide. The least figures over the corners are 110 mV (OTA1 at rest), 75 mV (OTA1 at the peak), 110 mV (OTA2 at rest, 116 mV at ss 70 C) and 61 mV (OTA2 at the peak).
+     - Repaired. C1, C2, C5 and the reference capacitor are pfet_01v8 devices in accumulation, whose knee lies 0.24 to 0.38 V above their well, so v1 and shout rest where the stages need them. shout rests near 0.71 vdd from a divider on vdd and vrep. OTA2's cascode bias tracks its load over temperature and its cascode is twice as wide. The least figures over the corners are 110 mV (OTA1 at rest), 72 mV (OTA1 at the peak), 110 mV (OTA2 at rest, 116 mV at ss 70 C) and 61 mV (OTA2 at the peak).
      - rows headroom_ota1, headroom_ota1_peak, headroom_ota2, headroom_ota2_peak, capacitor_overdrive
    * - S5
      - OTA2's input device xm1 is one 2/0.25 um unit, so inn - vr2 has a sigma of 7.2 mV.
