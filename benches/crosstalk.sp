@@ -19,13 +19,13 @@ xneighbour in2  shout2  iref2  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
 * neighbouring strip
 cstrip     in   in2  1p
 csensor2   in2  0    {sensor_cap}
-iref2      vdd  iref2  pwl(0 {10u*ramp_share} 10u 10u)
+iref2      vdd  iref2  pwl(0 {2.5u*ramp_share} 10u 2.5u)
 rrefout2   vdd  iref2  100meg
 
 * neighbour's pipeline cell, as in the testbench
-xswn2   shout2  vdd  hold2  0    sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2  ad=2.17  as=2.17  pd=15.9  ps=15.9
-xswp2   shout2  0    hold2  vdd  sky130_fd_pr__pfet_01v8  w=20  l=0.15  nf=4  ad=3.62  as=3.62  pd=26.4  ps=26.4
-xhold2  hold2   0    sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
+xswn2   shout2  vdd  hold2  0    sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
+xswp2   shout2  0    hold2  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.35  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+xhold2  hold2   0    sky130_fd_pr__cap_mim_m3_1  w={22.2*sqrt(hold_scale)}  l={22.2*sqrt(hold_scale)}
 
 .control
 set num_threads=1

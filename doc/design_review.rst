@@ -184,7 +184,7 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S2
      - 20 fC into a strip with a third of its capacitance to its neighbour gives 7.5 % of the pulse in the neighbour.
      - serious
-     - Not yet repaired. The crosstalk bench gives 5.6 % at the struck peak at tt (5.4 to 5.7 % over the corners, 6.06 % before the filters returned to vdd). M1 at 111 uA with Cf at 257 fF gave 4.5 to 4.7 % but was not kept (failure note 24).
+     - Not yet repaired. The crosstalk bench gives 5.6 % at the struck peak at tt (5.4 to 5.8 % over the corners, 6.06 % before the filters returned to vdd). M1 at 111 uA with Cf at 257 fF gave 4.5 to 4.7 % but was not kept (failure note 24).
      - crosstalk bench, row crosstalk (pending)
    * - S3
      - M1 draws 44 % of the power while the charge loop is starved; OTA2's pull-up and the bench reference take more than they need.

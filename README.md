@@ -85,7 +85,7 @@ The table below gives every row of signoff/nukar.toml: the specification's rows 
 | trim_gain_spread | 0.294 % | 0.845 % (ff_70c) | at most 1 % | met |
 <!-- end of results -->
 
-Three of the channel's own rows are not met, and stand in `signoff/pending` with their attempts. The sensor row (5 % for 1 pF, 5.3 to 5.9 %) and the crosstalk row (5 %, 5.4 to 5.7 %) wait for a faster charge loop, which needs about 110 uA in M1 (design failure notes 12 and 24). OTA2's offset (ota2_offset, sigma at most 2.5 mV) reads 5.9 mV: three larger input pairs reached 2.3 to 3.2 mV, but each cost stage 2 its speed or its room at the 20 fC peak (note 32). The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C (725 and 750 e): the level-shift tap at 0.62 of R1 costs about 30 e there (note 14), and OTA1's input pair on its own well, which the supply rejection needs, about 8 e more (note 26).
+Three of the channel's own rows are not met, and stand in `signoff/pending` with their attempts. The sensor row (5 % for 1 pF, 5.3 to 5.9 %) and the crosstalk row (5 %, 5.4 to 5.8 %) wait for a faster charge loop, which needs about 110 uA in M1 (design failure notes 12 and 24). OTA2's offset (ota2_offset, sigma at most 2.5 mV) reads 5.9 mV: three larger input pairs reached 2.3 to 3.2 mV, but each cost stage 2 its speed or its room at the 20 fC peak (note 32). The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C (725 and 750 e): the level-shift tap at 0.62 of R1 costs about 30 e there (note 14), and OTA1's input pair on its own well, which the supply rejection needs, about 8 e more (note 26).
 
 The Python model (`model/nukar.py`) computes the ENC from the coefficients of block .noise runs (the charge amplifier at two sensor capacitances, and the shaper loaded by the front's admittance) and the shape factors of the channel's simulated impulse response, and the gain error and baseline shift under Poisson arrivals. Its bench, `model` in signoff/nukar.toml, makes every input at the corner it runs at, on the extracted core, and runs the whole channel's ENC in the same command. The model agrees with the transistors within 0.9 % at every corner (model_enc), and its own ENC is held to 1000 e (model_own_enc), which the input_bias_model fault breaks. At 1 MHz the mean sample at the peaking time lies 5.6 % above a lone pulse's peak at tt (the rate_peak_shift stretch row, 1 %): the channel is DC-coupled and its pulse unipolar, so the mean shift is the rate times the pulse's area, about 54 ns of the peak's height, and reaches 1 % near 0.2 MHz.
 
