@@ -75,7 +75,7 @@ The table below gives every row of signoff/nukar.toml: the specification's rows 
 | power_budget | 320 uW | 320 uW (tt) | at most 350 uW | met |
 | model_own_enc | 684 e | 743 e (ff_70c) | at most 1000 e | met |
 | sensor_gain_change | 5.60 % | 5.90 % (ff_70c) | at most 5 % | missed, pending |
-| crosstalk | 5.60 % | 5.74 % (ff_0c) | at most 5 % | missed, pending |
+| crosstalk | 5.63 % | 5.79 % (ff_0c) | at most 5 % | missed, pending |
 | inl_stored | 0.124 / 0.128 % | 0.247 % (ss_0c 100 nA) | at most 1 % | met |
 | supply_rejection | -0.427 / -0.427 dB | -0.0828 dB (ss_70c) | at most 0 dB | met |
 | powerup_pulse | 78.5 mV | 76.1 mV (ss_0c) | at least 72 mV | met |

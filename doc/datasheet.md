@@ -112,7 +112,7 @@ The table below holds every row of the sign-off, the specification's first and t
 | idle supply power, bench reference included, within the 350 uW budget | power_budget | 320 uW | 320 uW (tt) | at most 350 uW | met |
 | the model's own ENC, from block .noise coefficients and shape factors, held to the specification's 1000 e | model_own_enc | 684 e | 743 e (ff_70c) | at most 1000 e | met |
 | 4 fC gain at 2 and 4 pF of sensor against 3 pF, the larger move | sensor_gain_change | 5.60 % | 5.90 % (ff_70c) | at most 5 % | missed, pending |
-| neighbour's output at the struck channel's peak over its height, 20 fC, strips with 2 pF to ground and 1 pF between them | crosstalk | 5.60 % | 5.74 % (ff_0c) | at most 5 % | missed, pending |
+| neighbour's output at the struck channel's peak over its height, 20 fC, strips with 2 pF to ground and 1 pF between them | crosstalk | 5.63 % | 5.79 % (ff_0c) | at most 5 % | missed, pending |
 | INL over 0.5 to 20 fC on the pipeline cell's capacitor, the sample that the pipeline keeps | inl_stored | 0.124 / 0.128 % | 0.247 % (ss_0c 100 nA) | at most 1 % | met |
 | largest gain from a ripple on vdd to shout over 0.1 to 10 MHz, sensor returned to vdd | supply_rejection | -0.427 / -0.427 dB | -0.0828 dB (ss_70c) | at most 0 dB | met |
 | 4 fC pulse height 100 us after the supply ramp starts from 0 V | powerup_pulse | 78.5 mV | 76.1 mV (ss_0c) | at least 72 mV | met |
