@@ -13,8 +13,8 @@ nukar crosstalk: 20 fC into one strip, the neighbour's output at the struck peak
 .param qsig = 20f
 .param sensor_cap = 2p
 
-xchannel   in   shout   iref   trim3  trim2  trim1  trim0  vdd  0  nukar_channel
-xneighbour in2  shout2  iref2  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel   in   shout   iref   trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
+xneighbour in2  shout2  iref2  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 * neighbouring strip
 cstrip     in   in2  1p

@@ -13,7 +13,7 @@ nukar enc: equivalent noise charge at 100 nA leakage
 .param ileak = 100n
 .param signal_ac = 1
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 .control
 set num_threads=1

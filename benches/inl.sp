@@ -11,7 +11,7 @@ nukar inl: linearity over 0.5 to 20 fC
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 .control
 set num_threads=1

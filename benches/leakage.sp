@@ -8,7 +8,7 @@ nukar leakage: baseline and gain at 0 and 100 nA
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 * no leakage
 .control

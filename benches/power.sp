@@ -8,7 +8,7 @@ nukar power: idle supply power from a transient
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 .param qsig = 0
 
 .control

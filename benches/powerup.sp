@@ -9,7 +9,7 @@ nukar powerup: supply ramped from 0 V, 4 fC 100 us later
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 .param ramp_start = 0
 .param tsig = 100u
 

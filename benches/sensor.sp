@@ -8,7 +8,7 @@ nukar sensor: 4 fC gain at 2, 3 and 4 pF of sensor capacitance
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 * 2 pF
 .control

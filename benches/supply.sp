@@ -13,7 +13,7 @@ nukar supply: gain from a supply ripple to shout, sensor returned to vdd and to 
 .param supply_ac = 1
 .param sensor_return = 1
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 .control
 set num_threads=1

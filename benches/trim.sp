@@ -8,7 +8,7 @@ nukar trim: peaking time and 4 fC gain at trim codes 0, 8 and 15
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ nukar undershoot: excursion past the baseline after 20 fC
 .include cells/nukar_channel.spice
 .param qsig = 20f
 
-xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel
+xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 
 .control
 set num_threads=1

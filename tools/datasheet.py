@@ -229,7 +229,7 @@ def deck_text(title, model_run, params, control):
         ".include cells/nukar_channel.spice",
     ]
     lines += [f".param {name} = {value}" for name, value in params.items()]
-    lines += ["", "xchannel  in  shout  iref  trim3  trim2  trim1  trim0  vdd  0  nukar_channel", ""]
+    lines += ["", "xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel", ""]
     lines += control + [".end", ""]
     return "\n".join(lines)
 
