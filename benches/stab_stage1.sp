@@ -13,10 +13,10 @@ xfront  in     out    out    sum    vref   vdd    0      vbn    vbs    vbnc   vb
 
 * stage 1, probe between OTA1 and v1
 xota1   in     sum    drive  vdd    0      vbn                        nukar_ota1
-xfb1    load   sum    in     vrep   vdd    0                          nukar_shaper_feedback
+xfb1    load   sum    in     vrep   trimb3 trimb2 trimb1 trimb0  vdd  0  nukar_shaper_feedback
 
 * the rest of the shaper as load
-xpole   load   pa     0                                          nukar_shaper_pole
+xpole   load   pa     trimb3 trimb2 trimb1 trimb0  0                nukar_shaper_pole
 xst2    pa     inn    shout  vr2    vrep   trim3  trim2  trim1  trim0
 +       trimb3 trimb2 trimb1 trimb0 vdd    0                          nukar_shaper_output
 xota2   vr2    inn    shout  vdd    0      vbn                        nukar_ota2

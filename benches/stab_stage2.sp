@@ -13,8 +13,8 @@ xfront  in     out    out    sum    vref   vdd    0      vbn    vbs    vbnc   vb
 
 * stage 1 and the RC pole feed stage 2
 xota1   in     sum    v1     vdd    0      vbn                        nukar_ota1
-xfb1    v1     sum    in     vrep   vdd    0                          nukar_shaper_feedback
-xpole   v1     pa     0                                          nukar_shaper_pole
+xfb1    v1     sum    in     vrep   trimb3 trimb2 trimb1 trimb0  vdd  0  nukar_shaper_feedback
+xpole   v1     pa     trimb3 trimb2 trimb1 trimb0  0                nukar_shaper_pole
 xi3     trim3  trimb3 vdd    0      nukar_trim_inverter
 xi2     trim2  trimb2 vdd    0      nukar_trim_inverter
 xi1     trim1  trimb1 vdd    0      nukar_trim_inverter

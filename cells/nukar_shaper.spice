@@ -1,10 +1,13 @@
 * ============================================================================
 * nukar_shaper.spice  --  CR-RC2 shaper with static time-constant trim
 * ============================================================================
-* Trim code 8 is nominal. The code sets R4 and R5 together, so the stage-2
-* gain R5/(R2+R4) stays at 2 and the 4 fC gain holds over the code. R1 is not
-* trimmed, because with the charge loop's rise the pulse height follows
-* R1 C1 almost in proportion.
+* Trim code 8 is nominal and the peaking time falls as the code rises. Each
+* step takes 6.25 % of C2 and of C5 off, and about 3 % off R1, so every shaping
+* time constant moves with the code. The pulse height rises with R1 and falls
+* with C2 and C5 in about that ratio, which holds the 4 fC gain over the code.
+* The stage-2 gain R5/(R2+R4) does not move. A bit that is 1 shorts its R1
+* segment and takes its C2 and C5 segments out, so only the most significant
+* R1 switch is on at code 8.
 *
 * OTA1 takes in itself as its reference, with no low-pass. A series resistor
 * on in would add its thermal noise current at the input like a second
@@ -15,8 +18,9 @@
 .subckt nukar_shaper in sum shout trim3 trim2 trim1 trim0 vdd vss vbn
 
 xota1   in    sum   v1     vdd  vss  vbn                          nukar_ota1
-xfb1    v1    sum   in     vrep  vdd  vss                         nukar_shaper_feedback
-xpole   v1    pa    vss                                           nukar_shaper_pole
+xfb1    v1    sum   in     vrep  trimb3  trimb2  trimb1  trimb0  vdd  vss
++                                                                 nukar_shaper_feedback
+xpole   v1    pa    trimb3  trimb2  trimb1  trimb0  vss           nukar_shaper_pole
 xst2    pa    inn   shout  vr2  vrep  trim3  trim2  trim1  trim0
 +       trimb3  trimb2  trimb1  trimb0  vdd  vss                  nukar_shaper_output
 xota2   vr2   inn   shout  vdd  vss  vbn                          nukar_ota2
@@ -37,15 +41,32 @@ cwout   shout  vss  30f
 * ----------------------------------------------------------------------------
 * Stage 1 feedback: R1 || C1 and the level shift of v1
 * ----------------------------------------------------------------------------
-.subckt nukar_shaper_feedback v1 sum in vrep vdd vss
+.subckt nukar_shaper_feedback v1 sum in vrep trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* R1, 319 kOhm, level-shift tap at 0.62 of it from v1
+* R1, 319 kOhm at code 8, level-shift tap at 0.62 of it from v1
 * The tap rests near in, and only V_SG(M1) lies above it at ff 70 C, so it is
 * placed where it follows little of v1's swing. xmls and xmrd are long enough
 * that v1 keeps its rest with the smaller tap current. The tap's noise reaches
 * v1 with R1's v1 side, so a tap further on costs ENC.
 xr1v   v1    tap   vss  sky130_fd_pr__res_high_po   w=0.35  l=197.85
-xr1f   tap   sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=121.26
+xr1f   tap   r1n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=52.34
+
+* R1 trim segments at the sum end
+* No DC current flows here at zero leakage, so the code does not move v1's
+* rest. The segments are set for a flat 4 fC gain rather than in binary
+* steps, because each switch's channel on sum also moves the gain; the
+* peaking-time steps come mostly from C2 and C5. Each switch is an lvt PMOS, on while its bit is 1. The one on at
+* code 8 adds under 0.4 % to R1 at ss 70 C. Wider switches put their channel
+* on sum, which lowers stage 1's feedback factor C1/(C1 + C_sum) and so its
+* speed and the pulse height.
+xr1s3  r1n4  r1n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=99.20
+xr1s2  r1n3  r1n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=46.00
+xr1s1  r1n2  r1n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=18.12
+xr1s0  r1n1  sum   vss  sky130_fd_pr__res_high_po   w=0.35  l=4.80
+xt1s3  r1n4  trimb3  r1n3  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xt1s2  r1n3  trimb2  r1n2  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xt1s1  r1n2  trimb1  r1n1  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35        ad=1.16  as=1.16  pd=8.58  ps=8.58
+xt1s0  r1n1  trimb0  sum   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35        ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * C1, about 30 fF as two 60 fF gate capacitors in series
 * PMOS devices in accumulation, gate on the signal node and well, source and
@@ -103,72 +124,68 @@ xcsk   vss   vsk   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=25    l=20  nf=5  ad
 * RC pole into stage 2
 * ----------------------------------------------------------------------------
 * With R4 behind it the pole is (R2 || R4) C2. C2 is a pfet_01v8 in
-* accumulation with its well at vss, full from 0.7 V on pa.
-.subckt nukar_shaper_pole a b vss
+* accumulation with its well at vss, full from 0.7 V on pa. Part of it is
+* fixed and the rest comes in binary segments, each with its well switched to
+* vss by an NMOS that is on while its bit is 0. A switch adds only R_on times
+* its segment's capacitance, under 1 % of the pole. An off segment's well
+* floats near vss and follows pa upward, away from its junction's forward bias.
+.subckt nukar_shaper_pole a b trimb3 trimb2 trimb1 trimb0 vss
 xr     a     b     vss  sky130_fd_pr__res_high_po   w=0.35  l=60.27
-xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=4.15  l=4.15  ad=1.20  as=1.20  pd=8.88  ps=8.88
+xc     vss   b     vss  vss  sky130_fd_pr__pfet_01v8      w=2.925  l=2.925  ad=0.848  as=0.848  pd=6.43  ps=6.43
+
+* C2 trim segments, 6.25 % of C2 at code 8 a step
+xc2s3  w2s3  b     w2s3  w2s3  sky130_fd_pr__pfet_01v8    w=2.93  l=2.93  ad=0.85   as=0.85   pd=6.44  ps=6.44
+xc2s2  w2s2  b     w2s2  w2s2  sky130_fd_pr__pfet_01v8    w=2.07  l=2.07  ad=0.60   as=0.60   pd=4.72  ps=4.72
+xc2s1  w2s1  b     w2s1  w2s1  sky130_fd_pr__pfet_01v8    w=1.47  l=1.47  ad=0.426  as=0.426  pd=3.52  ps=3.52
+xc2s0  w2s0  b     w2s0  w2s0  sky130_fd_pr__pfet_01v8    w=1.04  l=1.04  ad=0.302  as=0.302  pd=2.66  ps=2.66
+xt2s3  w2s3  trimb3  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xt2s2  w2s2  trimb2  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xt2s1  w2s1  trimb1  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xt2s0  w2s0  trimb0  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
 .ends nukar_shaper_pole
 
 * ----------------------------------------------------------------------------
 * Stage 2 network: inverting gain of 2 with the second pole R5 C5
 * ----------------------------------------------------------------------------
-* The trim segments of R4 and R5 sit at inn, where OTA2 holds the voltage
-* still, so the switches carry no signal swing. R4 alone takes the code for
-* R2 + R4, and the pole (R2 || R4) C2 follows it to within 1 %.
-*
-* Each switch is a PMOS with its gate on the bit, on while the bit is 0,
-* built of 0.42 um fingers in proportion to its segment's conductance. Its
-* on-resistance is then about 0.6 of its segment's at tt, every step keeps
-* its binary weight, and what the switches leave is nearly the same share of
-* R4 and of R5 at every code and corner. A step is about 1 % of the stage-2
-* time constants, so the segments are 1.7 to 13.5 % of R5 and 3.4 to 27.5 %
-* of R4. R4's segments are 3 % below an exact match to R5's, which holds the
-* 4 fC gain over the code against the drift of the pulse shape. The switches
-* are kept small because capacitance on inn lowers stage 2's feedback factor.
-* Each switch has a dummy of its own size on the trimb line at its inn-side
-* node, whose channel appears when the switch's channel goes, so the
-* capacitance at inn is the same at every code.
+* R4 and R5 are fixed, so the stage-2 gain does not move with the code. The
+* trim adds C5 in binary segments, each a series pair like C5 with its own
+* common node, switched at inn, where OTA2 holds the voltage still. Each
+* switch is an lvt PMOS, on while its bit is 0, and adds only R_on times its
+* segment's capacitance. The switches are kept small because capacitance on
+* inn lowers stage 2's feedback factor.
 .subckt nukar_shaper_output pa inn shout vr2 vrep trim3 trim2 trim1 trim0
 + trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* R4, 61 kOhm at code 8 with its switches
-xr4    pa    r4n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=43.40
-xr4s3  r4n4  r4n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.10
-xr4s2  r4n3  r4n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.09
-xr4s1  r4n2  r4n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=3.09
-xr4s0  r4n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=1.08
-xt4s3  r4n4  trim3   r4n3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
-xt4s2  r4n3  trim2   r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
-xt4s1  r4n2  trim1   r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
-xt4s0  r4n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=16  ad=0.974  as=1.096  pd=11.36  ps=12.78
-xd4s3  r4n3  trimb3  r4n3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
-xd4s2  r4n2  trimb2  r4n2  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
-xd4s1  r4n1  trimb1  r4n1  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
-xd4s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=16  ad=0.974  as=1.096  pd=11.36  ps=12.78
+* R4 and R5, 61 and 242 kOhm
+xr4    pa    inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=62.70
+xr5    shout inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=251.0
 
-* R5, 242 kOhm at code 8 with its switches
-xr5    shout r5n4  vss  sky130_fd_pr__res_high_po   w=0.35  l=209.47
-xr5s3  r5n4  r5n3  vss  sky130_fd_pr__res_high_po   w=0.35  l=31.87
-xr5s2  r5n3  r5n2  vss  sky130_fd_pr__res_high_po   w=0.35  l=15.45
-xr5s1  r5n2  r5n1  vss  sky130_fd_pr__res_high_po   w=0.35  l=7.24
-xr5s0  r5n1  inn   vss  sky130_fd_pr__res_high_po   w=0.35  l=3.14
-xt5s3  r5n4  trim3   r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.122  as=0.122  pd=1.42   ps=1.42
-xt5s2  r5n3  trim2   r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
-xt5s1  r5n2  trim1   r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
-xt5s0  r5n1  trim0   inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
-xd5s3  r5n3  trimb3  r5n3  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.122  as=0.122  pd=1.42   ps=1.42
-xd5s2  r5n2  trimb2  r5n2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=2   ad=0.122  as=0.244  pd=1.42   ps=2.84
-xd5s1  r5n1  trimb1  r5n1  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=4   ad=0.244  as=0.365  pd=2.84   ps=4.26
-xd5s0  inn   trimb0  inn   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=8   ad=0.487  as=0.609  pd=5.68   ps=7.10
-
-* C5, about 48 fF as two 97 fF gate capacitors in series, common node as in C1
+* C5, about 24 fF fixed as two 48 fF gate capacitors in series
 * Both are pfet_01v8 in accumulation with the well on the common node, full
 * from 0.7 V gate to well, so neither shout nor inn is held a threshold above
 * vss. Unlike NMOS in inversion they put no gate-to-substrate capacitance on
 * inn, which would slow stage 2.
-xc5o   cm5   shout  cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.43  l=3.43  ad=0.99   as=0.99   pd=7.44  ps=7.44
-xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=3.43  l=3.43  ad=0.99   as=0.99   pd=7.44  ps=7.44
+xc5o   cm5   shout  cm5  cm5  sky130_fd_pr__pfet_01v8      w=2.419  l=2.419  ad=0.702  as=0.702  pd=5.42  ps=5.42
+xc5i   cm5   inn    cm5  cm5  sky130_fd_pr__pfet_01v8      w=2.419  l=2.419  ad=0.702  as=0.702  pd=5.42  ps=5.42
 xcm5   cm5   cm5    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* C5 trim segments, 6.25 % of C5 at code 8 a step
+xc5o3  c5m3  shout  c5m3  c5m3  sky130_fd_pr__pfet_01v8    w=2.425  l=2.425  ad=0.703  as=0.703  pd=5.43  ps=5.43
+xc5i3  c5m3  y5s3   c5m3  c5m3  sky130_fd_pr__pfet_01v8    w=2.425  l=2.425  ad=0.703  as=0.703  pd=5.43  ps=5.43
+xcm53  c5m3  c5m3   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xt5s3  inn   trim3   y5s3  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.16
+xc5o2  c5m2  shout  c5m2  c5m2  sky130_fd_pr__pfet_01v8    w=1.715  l=1.715  ad=0.497  as=0.497  pd=4.01  ps=4.01
+xc5i2  c5m2  y5s2   c5m2  c5m2  sky130_fd_pr__pfet_01v8    w=1.715  l=1.715  ad=0.497  as=0.497  pd=4.01  ps=4.01
+xcm52  c5m2  c5m2   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xt5s2  inn   trim2   y5s2  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.16
+xc5o1  c5m1  shout  c5m1  c5m1  sky130_fd_pr__pfet_01v8    w=1.212  l=1.212  ad=0.351  as=0.351  pd=3.00  ps=3.00
+xc5i1  c5m1  y5s1   c5m1  c5m1  sky130_fd_pr__pfet_01v8    w=1.212  l=1.212  ad=0.351  as=0.351  pd=3.00  ps=3.00
+xcm51  c5m1  c5m1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xt5s1  inn   trim1   y5s1  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.16
+xc5o0  c5m0  shout  c5m0  c5m0  sky130_fd_pr__pfet_01v8    w=0.857  l=0.857  ad=0.249  as=0.249  pd=2.29  ps=2.29
+xc5i0  c5m0  y5s0   c5m0  c5m0  sky130_fd_pr__pfet_01v8    w=0.857  l=0.857  ad=0.249  as=0.249  pd=2.29  ps=2.29
+xcm50  c5m0  c5m0   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xt5s0  inn   trim0   y5s0  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.16
 
 * reference, a filtered divider from vdd and the replica of v1's rest to vss
 * vr2 takes two thirds of vrep, so shout = 3 vr2 - 2 v1 rests near 0.71 vdd

@@ -26,10 +26,15 @@ GROUPS = [
 ]
 
 # out of saturation by design: Mf carries the leakage in triode, C1's
-# common-node diode and the start-up device sit near zero current
+# common-node diode and the start-up device sit near zero current, and the
+# trim switches are either off or on in triode
 EXEMPT = {
     ("nukar_feedback", "xmf"),
     ("nukar_shaper_feedback", "xcm1"),
+    ("nukar_shaper_feedback", "xt1s3"),
+    ("nukar_shaper_feedback", "xt1s2"),
+    ("nukar_shaper_feedback", "xt1s1"),
+    ("nukar_shaper_feedback", "xt1s0"),
     ("nukar_bias", "xst"),
 }
 
