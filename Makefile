@@ -28,6 +28,7 @@ measure-tests:
 	sh tests/run_measure_tests.sh
 	python3 tests/run_noise_shares_tests.py
 	python3 tests/run_power_split_tests.py
+	python3 tests/run_trim_search_tests.py
 
 # known-answer tests of the Python model in model/
 model-tests:
