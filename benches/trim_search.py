@@ -53,14 +53,15 @@ class Peaks(dict):
 def search(measure, target=TARGET_NS, max_runs=MAX_RUNS):
     """Code whose peaking time is nearest the target, and the peaks run on the way.
 
-    The peaking time must rise with the code. The bisection finds the lowest
-    code at or above the target, so that code and the one below bracket it.
+    The peaking time must fall as the code rises. The bisection finds the
+    lowest code at or below the target, so that code and the one below
+    bracket it.
     """
     peaks = Peaks(measure, max_runs)
     low, high = 0, CODES
     while low < high:
         middle = (low + high) // 2
-        if peaks[middle] >= target:
+        if peaks[middle] <= target:
             high = middle
         else:
             low = middle + 1

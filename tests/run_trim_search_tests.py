@@ -42,9 +42,14 @@ class Table:
         return self.peaks[code]
 
 
+def falling(peaks):
+    """A table mirrored about 50 ns, so the peaking time falls as the code rises."""
+    return [100 - peak for peak in peaks]
+
+
 def wide(shift):
-    """Binary steps of 2.4 % of 50 ns, code 8 moved by shift in ns."""
-    return [50 + 1.2 * (code - 8) + shift for code in range(16)]
+    """Steps of 1.2 ns falling with the code, code 8 moved by -shift in ns."""
+    return falling([50 + 1.2 * (code - 8) + shift for code in range(16)])
 
 
 def searched(peaks, want):
@@ -172,17 +177,17 @@ TESTS = [
     ("wide_trim_every_code",        every_code),
     ("wide_trim_lower_neighbour",   lambda: searched(wide(0.4), 8)),
     ("wide_trim_upper_neighbour",   lambda: searched(wide(-0.4), 8)),
-    ("slow_corner_code_0",          lambda: searched([56.2 + 1.3 * code for code in range(16)], 0)),
-    ("fast_corner_code_15",         lambda: searched([38.0 + 0.6 * code for code in range(16)], 15)),
-    ("narrow_trim_exact_hit",       lambda: searched([49.0 + 0.1 * code for code in range(16)], 10)),
-    ("narrow_trim_tie_goes_low",    lambda: searched([49.8] * 8 + [50.2] * 8, 7)),
-    ("narrow_trim_flat_steps",      lambda: searched([56.2, 56.3, 56.3, 56.3, 56.5, 56.5, 56.6, 56.8,
-                                                      57.0, 57.0, 57.1, 57.2, 57.3, 57.3, 57.4, 57.6], 0)),
+    ("fast_corner_code_0",          lambda: searched(falling([56.2 + 1.3 * code for code in range(16)]), 0)),
+    ("slow_corner_code_15",         lambda: searched(falling([38.0 + 0.6 * code for code in range(16)]), 15)),
+    ("narrow_trim_exact_hit",       lambda: searched(falling([49.0 + 0.1 * code for code in range(16)]), 10)),
+    ("narrow_trim_tie_goes_low",    lambda: searched(falling([49.8] * 8 + [50.2] * 8), 7)),
+    ("narrow_trim_flat_steps",      lambda: searched(falling([56.2, 56.3, 56.3, 56.3, 56.5, 56.5, 56.6, 56.8,
+                                                              57.0, 57.0, 57.1, 57.2, 57.3, 57.3, 57.4, 57.6]), 0)),
     ("run_bound_held",              bound_held),
 
     # failures in the search
     ("simulation_fails_first",      lambda: exits(Table(wide(0), failing=8), "code08", "failed")),
-    ("simulation_fails_last",       lambda: exits(Table([56.2 + 1.3 * code for code in range(16)], failing=0), "code00")),
+    ("simulation_fails_last",       lambda: exits(Table(falling([56.2 + 1.3 * code for code in range(16)]), failing=0), "code00")),
     ("peak_nan",                    lambda: exits(Table([math.nan] * 16), "code 8", "nan")),
     ("peak_none",                   lambda: exits(Table([None] * 16), "code 8", "None")),
 
@@ -199,7 +204,7 @@ TESTS = [
 
     # whole command
     ("command_wide_trim",           lambda: command_passes(wide(0.4), 8)),
-    ("command_code_15",             lambda: command_passes([38.0 + 0.6 * code for code in range(16)], 15)),
+    ("command_code_15",             lambda: command_passes(falling([38.0 + 0.6 * code for code in range(16)]), 15)),
     ("command_error_logged",        lambda: command_fails(with_outcome(4, "error"), "code04", "measure tmax_s")),
     ("command_crash",               lambda: command_fails(with_outcome(8, "crash"), "code08", "exit 1")),
     ("command_figure_missing",      lambda: command_fails(with_outcome(8, "silent"), "code08.txt is missing")),
