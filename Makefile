@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners crossings datasheet doc-tables headroom-devices power-split clean
+.PHONY: sim test bar-tests measure-tests model-tests layout layout-png signoff corners switch-share crossings datasheet doc-tables headroom-devices power-split clean
 
 # the channel at the typical corner
 sim:
@@ -62,6 +62,10 @@ signoff: layout
 # peaking-time split at the extreme corners, recorded in doc/corners.md
 corners: layout
 	python3 tools/corners.py
+
+# trim switches' share of the code-8 peaking time, recorded in doc/switch_share.md
+switch-share: layout
+	python3 tools/switch_share.py
 
 # every bench at the corner crossings, recorded in doc/crossings.md
 crossings: layout

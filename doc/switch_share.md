@@ -1,0 +1,17 @@
+# Nukar trim switches' share of the peaking time
+
+This file is written by `make switch-share` (tools/switch_share.py) from `signoff sim` runs of tools/peak_fine.sp, with nukar_front simulated from its extraction and the other blocks from their schematics, trim code 8, 3 pF. Do not edit it by hand.
+
+At code 8 one R1 switch and three switches each of C2 and C5 are on. The share is the peaking time on the project less the peaking time on a copy in which each of those switches has a 1 Ohm resistor across it, so that the switches keep their capacitance and lose their on-resistance. The peak time is interpolated between samples. The aim is at most 0.1 ns at every corner.
+
+The table below gives both peaking times and the share at each corner.
+
+| Corner | Project | Switches shunted | Share | Aim |
+|---|---|---|---|---|
+| tt | 49.801 ns | 49.780 ns | +0.021 ns | met |
+| ss_0c_1v70 | 56.812 ns | 56.779 ns | +0.033 ns | met |
+| ss_70c_1v70 | 56.195 ns | 56.116 ns | +0.079 ns | met |
+| ff_0c_1v90 | 43.123 ns | 43.108 ns | +0.015 ns | met |
+| ff_70c_1v90 | 43.281 ns | 43.214 ns | +0.067 ns | met |
+
+Every corner meets the aim.
