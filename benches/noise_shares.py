@@ -86,6 +86,8 @@ def group(name, terminals):
         return "shaper"
     if ".xchannel.xbias." in name:
         return "bias"
+    if ".xchannel.xcal." in name:
+        return "calibration"
     if name.endswith("_rshot"):
         return "leakage"
     if any(pattern in name for pattern in BENCH_SOURCES):
@@ -98,7 +100,8 @@ def main():
     total, leaves = read_sources(folder / "noise_sources.txt")
     terminals = extracted_terminals(folder / "cells.spice")
 
-    shares = dict.fromkeys(["csa", "feedback", "ota1", "shaper", "ota2", "leakage", "bias", "bench"], 0.0)
+    shares = dict.fromkeys(["csa", "feedback", "ota1", "shaper", "ota2", "leakage", "bias", "calibration",
+                             "bench"], 0.0)
     for name, value in leaves.items():
         shares[group(name, terminals)] += 100 * (value / total) ** 2
 

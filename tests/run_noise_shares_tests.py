@@ -19,6 +19,8 @@ EXPECTED = {
                                "leakage": 4, "bias": 1, "bench": 0, "sum": 100},
     "noise_shares_extracted": {"csa": 88, "feedback": 4, "ota1": 16, "shaper": 0, "ota2": 0,
                                "leakage": 0, "bias": 0, "bench": 0, "sum": 108},
+    "noise_shares_calibration": {"csa": 64, "feedback": 0, "ota1": 9, "shaper": 0, "ota2": 0,
+                                 "leakage": 1, "bias": 0, "calibration": 25, "bench": 0, "sum": 99},
     "noise_shares_garbled": None,
     "noise_shares_stranger": None,
     "noise_shares_missing": None,
