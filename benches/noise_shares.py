@@ -16,7 +16,7 @@ import re
 import sys
 
 AMPLIFIER_NETS = {"out", "xcsa_fold", "xcsa_sn"}
-BENCH_SOURCES = ("_rsupply", "_rcode", "_rrefout", ".xswn.", ".xswp.")
+BENCH_SOURCES = ("_rsupply", "_rcode", "_rrefout", "_rcalen", "_rcalin", ".xswn.", ".xswp.")
 LINE = re.compile(r"^(\S+) = ([-+0-9.eE]+|nan|inf)$")
 PART = re.compile(r"(\.msky130_fd_pr__\w+\.\w+|_thermal|_1overf)$")
 
