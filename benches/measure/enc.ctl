@@ -2,14 +2,27 @@
 * enc.ctl  --  ENC from the noise at shout over the 4 fC transient gain
 * ============================================================================
 * Keep the default solver, because KLU breaks .noise. The noise plot stays
-* current afterwards, so a deck can list its sources.
+* current afterwards, so a deck can list its sources. A deck with a second
+* channel sets enc_node and enc_source to that channel's output and signal.
 
 .control
+if $?enc_node
+else
+  set enc_node = shout
+end
+if $?enc_source
+else
+  set enc_source = isignal
+end
 set t_signal = 1e-6
-noise v(shout) isignal dec 20 1k 1g 1
+
+* .noise writes nothing while a save list stands, so earlier saves go first
+delete all
+noise v($enc_node) $enc_source dec 20 1k 1g 1
 set noise_plot = $curplot
-save v(shout)
+save v($enc_node)
 tran 0.1n 1.4u 0 0.2n
+set pulse_node = $enc_node
 .endc
 .include benches/measure/pulse.ctl
 .control
