@@ -2,15 +2,15 @@ nukar calibration: injected 4 fC against the sensor's, coupling when disabled, E
 * ============================================================================
 * calibration.sp  --  calibration pulse, disabled coupling and ENC cost
 * ============================================================================
-* cal_en changes only while cal_in rests, and cal_in returns to rest over
-* cal_fall, after every measurement window. The 5 ns ramp on cal_in gives a
-* 5 ns injected current, as wide as the sensor pulse at half height.
+* cal_en changes only while cal_in rests. cal_in starts 100 mV below vdd, as
+* after its slow fall, and its 5 ns edge back to vdd gives a 5 ns injected
+* current, as wide as the sensor pulse at half height.
 
 .include benches/nukar_testbench.spice
 .include cells/nukar_front.spice
 .include cells/nukar_shaper.spice
 .include cells/nukar_channel.spice
-.param cal_step = 0.1  tcal = 1u  cal_rise = 5n  cal_hold = 4u  cal_fall = 5u
+.param cal_step = 0.1  tcal = 1u  cal_rise = 5n
 
 xchannel  in  shout  iref  trim3  trim2  trim1  trim0  cal_in  cal_en  vdd  0  nukar_channel
 

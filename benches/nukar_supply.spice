@@ -27,12 +27,12 @@ rcode2  code2_source  trim2  1k
 rcode1  code1_source  trim1  1k
 rcode0  code0_source  trim0  1k
 
-* calibration: cal_en as a static level, cal_in resting at vss
-* A bench that calibrates sets cal_on = 1 and a step of cal_step volts at
-* tcal, rising over cal_rise, held for cal_hold and returned over cal_fall.
-.param cal_on = 0  cal_step = 0  tcal = 1u  cal_rise = 5n  cal_hold = 2u  cal_fall = 5u
+* calibration: cal_en as a static level, cal_in resting at vdd
+* A bench that calibrates sets cal_on = 1 and cal_step. cal_in then sits
+* cal_step below vdd from the start, as after its slow fall, and returns to
+* vdd over cal_rise at tcal, which injects Cinj cal_step.
+.param cal_on = 0  cal_step = 0  tcal = 1u  cal_rise = 5n
 vcalen  cal_en_source  0  pwl(0 {cal_on*ramp_start} 10u {cal_on*vdd})  ac {cal_on*supply_ac}
 rcalen  cal_en_source  cal_en  1k
-vcalin  cal_in_source  0  pwl(0 0 {tcal} 0 {tcal+cal_rise} {cal_step}
-+                          {tcal+cal_rise+cal_hold} {cal_step} {tcal+cal_rise+cal_hold+cal_fall} 0)
+vcalin  vdd  cal_in_source  pwl(0 {cal_step} {tcal} {cal_step} {tcal+cal_rise} 0)
 rcalin  cal_in_source  cal_in  100
