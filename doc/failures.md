@@ -137,3 +137,23 @@ The row needs about 14 um2 of gate on the inn side. Its capacitance and the lowe
 ## 33. A loop variable named scale
 
 The load bench first looped over the capacitor's scale in a variable called scale, which ngspice reads as its own option (1e-6 under the kit's settings). The printed loads all read 1e-6 pF. The variable is now cell_pf.
+
+## 34. Trim switches on sum
+
+The first wide trim lengthened R1 with code in binary segments at the sum end, shorted by 20 um lvt PMOS switches sized to hold their on-resistance under 0.5 % of R1 at ss 70 C. Three of them are on at code 8, and their channels put about 170 fF on sum, where Cpz is only about 410 fF. Stage 1's feedback factor C1/(C1 + C_sum) fell, the code-8 peaking time rose 2.5 ns, the 4 fC gain fell 6 %, and the gain moved 22 % over codes 0, 8 and 15 because the number of switches on sum changes with the code. The direction of the trim was reversed, so that a set bit shorts its R1 segment and takes its C2 and C5 segments out. Only one R1 switch is on at code 8, 4 um wide, and the on switches' share of the code-8 peaking time is 0.015 to 0.079 ns over the corners (doc/switch_share.md).
+
+## 35. Binary R1 segments against the gain
+
+With R1 in binary steps of about 3 % and C2 and C5 in steps of 6.25 %, the sizes that a flat gain needs at the centre of the code, the most significant bit still raised the 4 fC gain 4.4 % and gave only 0.4 ns of step from code 7 to 8. The R1 segments are now set bit by bit for the gain (4.8, 18.1, 46.0 and 99.2 um), and the peaking-time steps come mostly from C2 and C5, about 1.3 ns each at tt.
+
+## 36. The trim's gain spread
+
+The 4 fC gain spreads 6.3 % at tt and 6.0 % at ss 0 C over the trim bench's codes, against the 1 % row. Codes 0 to 8 lie within 1.8 % and code 15, the fastest, is 6 % low. Three attempts were run and none was kept.
+- The first cut of note 34 spread 22 %.
+- Reversing the trim and setting R1 bit by bit (notes 34 and 35) gave 6.3 %. Ideal switches in place of all three kinds gave 1.8 % at codes 0, 8 and 15, and ideal C5 switches alone 2.7 %, so most of the spread comes from the C5 switches' channels on inn, which change OTA2's feedback factor with the code.
+- Dummy switches on the complementary line, holding the capacitance on inn constant, gave 1.6 to 3.1 %. With 6 um switches the code-15 end moved only 6.8 ns from code 8 at tt, short of the 9.6 ns that the ff crossing with high passives needs. With 3 um switches and 7 % steps the spread was 1.7 %, but the step from code 7 to 8 grew to 2.8 ns, which leaves the trimmed peaking time 1.4 ns from 50 ns at worst. Sizing the C segments for even steps then brought the spread back to 5.5 %.
+The part of the trim's range that comes from the switches on inn is the part that moves the gain. Holding both needs OTA2 fast enough that inn's capacitance no longer sets its closed loop, which belongs with the rework of stage 2 for the faster charge loop.
+
+## 37. The calibration plate held at vss
+
+The first calibration cell held Cinj's lower plate at vss while cal_en was low, with cal_in resting at vss and stepping up. With the sensor returned to vdd, in follows the supply, so the held plate put 40 fF of ground return on in, and the supply gain rose from -0.43 dB to +5.8 dB at tt and +6.7 dB at ss 70 C, at 6 to 7 MHz. The plate now rests at vdd. cal_in rests at vdd too, falls over microseconds before a calibration, and the fast edge back to vdd injects the charge with the sensor's sign. Cinj became a series pair of accumulation capacitors like C1, since a single one with its gate on in and its well near vdd would sit below its knee, and the switch and hold became PMOS devices. The supply gain is -0.33 dB at tt with the cell attached.
