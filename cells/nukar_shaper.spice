@@ -201,10 +201,12 @@ xrg    vr2   vss   vss  sky130_fd_pr__res_high_po   w=0.35  l=2747
 * gain of 2. The vdd side puts about a quarter of the ripple on vr2, which
 * reaches shout with a gain of 3 and cancels most of it. The split is set for
 * the least worst-case gain over 0.1 to 10 MHz: less capacitance to vdd lets
-* the 1 MHz ripple through, more adds to it near 4 MHz. The vdd side is a pfet
-* in accumulation with its gate at vdd and its well on vr2, about 0.55 V below.
-xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=12.6  l=12.6  ad=3.65  as=3.65  pd=25.8   ps=25.8
-xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=7.8   l=7.8   ad=2.26  as=2.26  pd=16.18  ps=16.18
+* the 1 MHz ripple through, more adds to it near 4 MHz. A smaller filter in
+* the same split lowers the 2 MHz gain at ss 70 C, which the trim's C5
+* segments and the calibration cell had raised. The vdd side is a pfet in
+* accumulation with its gate at vdd and its well on vr2, about 0.55 V below.
+xcr    vss   vr2   vss  vss  sky130_fd_pr__pfet_01v8      w=10.0  l=10.0  ad=2.90  as=2.90  pd=20.58  ps=20.58
+xcrv   vr2   vdd   vr2  vr2  sky130_fd_pr__pfet_01v8      w=6.19  l=6.19  ad=1.80  as=1.80  pd=12.96  ps=12.96
 
 .ends nukar_shaper_output
 

@@ -204,8 +204,8 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S6
      - The trim covers about 1 ns a side while the resistor corner moves the peaking time by about 15 %.
      - serious
-     - Not yet repaired. The corner split now covers the four extreme corners: (alpha - rho) A is +3.48 ns at ss 0 C and -2.01 ns at ff 70 C.
-     - trim bench; doc/corners.md; crossing:peaking_time (pending)
+     - Repaired. The code moves R1, C2 and C5 together over about 20 ns around code 8, and the trim search finds a code within 48.5 to 51.5 ns at the five corners and the crossings (datasheet section 10.2). The 4 fC gain spreads about 6 % over the codes, most of it at code 15 (failure note 36).
+     - rows trimmed_peaking_time, trim_order, trim_gain_spread (pending); bench trim_search; make crossings; crossing:peaking_time (pending, code 8)
    * - S7
      - The drawn core is 233.5 x 80.7 um with its ports inside the cell, so it cannot be stepped at a strip pitch.
      - serious
@@ -254,13 +254,13 @@ The revised plan for the supply, headroom, modes and column work was reviewed be
    * - Q1
      - A wider resistor trim with pfet_01v8 switches moves code 8 to about 58.3 ns at ss 0 C and 42.0 ns at ff 70 C.
      - serious
-     - To come with the wider trim: the ON switches' share held to 0.1 ns at every corner.
-     - trim bench, code 8 at every corner
+     - Repaired. The trim's direction puts one R1 switch (lvt, 4 um) and three switches each of C2 and C5 on at code 8. The C segments add only R_on times their capacitance, and the on switches' share of the code-8 peaking time is 0.015 to 0.079 ns over the corners. Wide R1 switches on sum would have lowered stage 1's feedback factor (failure note 34).
+     - rows peaking_time and trim_order; make switch-share (doc/switch_share.md); the trim bench prints code 8 at every corner
    * - Q2
      - A MIM injection capacitor reads up to 13 % off at the capacitor corners.
      - serious
-     - To come with the calibration cell, of the same gate oxide as C1.
-     - calibration bench
+     - Repaired. Cinj is a series pair of pfet_01v8 gate capacitors like C1, so Cinj/C1 holds over process.
+     - row cal_ratio (calibration bench), with cal_peak_shift and enc_cal (calibration_enc bench)
    * - Q3
      - The low-power setting moves the peaking time out of the band.
      - serious
@@ -284,8 +284,8 @@ The revised plan for the supply, headroom, modes and column work was reviewed be
    * - Q7
      - Enabling calibration while cal_in sits off its rest injects 20 fC.
      - minor
-     - To come with the calibration cell and its sequencing rule in the datasheet.
-     - calibration bench
+     - Repaired, with a change to the plan. Holding the plate at vss put 40 fF of ground return on in and raised the supply gain to +5.8 dB at tt (failure note 37), so the plate rests at vdd and cal_in rests at vdd, falls slowly and injects on its fast edge back. The datasheet gives the sequence, the bench follows it, and enabling at rest after power-up moves shout by under 0.5 % of a 4 fC pulse.
+     - rows cal_off, cal_enable and supply_rejection; fault cal_hold
 
 6. Findings on the supply and charge-loop work
 ==============================================

@@ -294,6 +294,31 @@ def pulse_runs(model_run, spice_dir):
     return pulses
 
 
+def calibration_runs(model_run, spice_dir):
+    """The sensor's 4 fC pulse and the calibration pulse of 100 mV on cal_in, both with cal_en high."""
+    control = [
+        ".control",
+        "set num_threads=1",
+        f"set t_signal = {SIGNAL_S:g}",
+        "save v(shout)",
+        "tran 0.1n 1.6u 0 0.2n",
+        "wrdata pulse.txt v(shout)",
+        ".endc",
+        ".include benches/measure/pulse.ctl",
+        ".control",
+        "print pulse_mv tpeak_ns",
+        ".endc",
+    ]
+    runs = {}
+    for name, params in (("sensor", {"cal_on": 1, "cal_step": 0, "qsig": "4f"}),
+                         ("calibration", {"cal_on": 1, "cal_step": 0.1, "qsig": 0, "tcal": f"{SIGNAL_S:g}"})):
+        text = deck_text(f"{name} pulse with cal_en high", model_run, params, control)
+        folder, values = run_deck(f"calibration_{name}", text, spice_dir, ["pulse_mv", "tpeak_ns"])
+        time_s, shout_v = read_wrdata(folder / "pulse.txt")
+        runs[name] = {"time_ns": (time_s - SIGNAL_S) * 1e9, "shout_v": shout_v, **values}
+    return runs
+
+
 def enc_runs(model_run, spice_dir):
     control = [
         ".control",
@@ -354,6 +379,21 @@ def plot_pulses(pulses):
     axis.set_ylabel("v(shout), not inverted (V)")
     axis.legend(loc="lower right", frameon=False, ncol=2, title="Charge, leakage")
     return save(figure, "datasheet_pulses.png")
+
+
+def plot_calibration(runs):
+    figure, (axis,) = new_figure()
+    styles = {"sensor": ("tab:blue", "-", "sensor source, 4 fC"), "calibration": ("tab:red", "--", "100 mV on cal_in")}
+    for name, run in runs.items():
+        colour, style, label = styles[name]
+        inside = (run["time_ns"] >= -25) & (run["time_ns"] <= 300)
+        axis.plot(run["time_ns"][inside], run["shout_v"][inside], color=colour, linestyle=style, linewidth=1.4,
+                  label=f"{label}: {run['pulse_mv']:.1f} mV at {run['tpeak_ns']:.1f} ns")
+    axis.set_xlim(-25, 300)
+    axis.set_xlabel("Time from the start of the charge pulse or of the cal_in edge (ns)")
+    axis.set_ylabel("v(shout) (V)")
+    axis.legend(loc="lower right", frameon=False)
+    return save(figure, "datasheet_calibration.png")
 
 
 def plot_enc_sensor(enc, model):
@@ -481,8 +521,9 @@ def model_and_decks(model_run, run_model):
     spice_dir = model_files(model_run)
     model = read_model(model_run / "model.json")
     pulses = pulse_runs(model_run, spice_dir)
+    calibration = calibration_runs(model_run, spice_dir)
     enc = enc_runs(model_run, spice_dir)
-    return model, pulses, enc
+    return model, pulses, calibration, enc
 
 
 def main():
@@ -506,7 +547,7 @@ def main():
     failures.sort(key=lambda failure: isinstance(failure, Stopped))
     if failures:
         raise failures[0]
-    model, pulses, enc = decks.result()
+    model, pulses, calibration, enc = decks.result()
     corners = corners.result()
     supply = supply.result()
     load = load.result()
@@ -517,6 +558,7 @@ def main():
     deck_source = f"hand decks at tt with the extracted core (header and cells of {shown(model_run)}, decks in {shown(WORK)})"
     lines = [
         (plot_pulses(pulses), deck_source),
+        (plot_calibration(calibration), deck_source),
         (plot_enc_sensor(enc, model), f"points from {deck_source}, line from {model_source}"),
         (plot_corners(corners, limits), "signoff sim of the peak and channel benches at " + ", ".join(CORNERS)
          + ", extracted core"),

@@ -99,7 +99,7 @@ The layout of nukar_front is shown below (`make layout-png`, rendered from the G
 
 ![nukar_front layout](doc/nukar_front_layout.png)
 
-Nukar has no logic: the trim pins are static levels, so no logic bench, reset test or digital flow applies.
+Nukar has no logic: the trim pins and cal_en are static levels, so no logic bench, reset test or digital flow applies.
 
 ## 3. Running it
 
@@ -113,10 +113,11 @@ make layout-png  # doc/nukar_front_layout.png from that GDS
 make datasheet   # the datasheet's plots and tables, after make test (outside CI)
 make power-split # the idle supply current per branch at tt, in build/datasheet
 make corners     # doc/corners.md, the peaking-time split (outside CI)
+make switch-share # doc/switch_share.md, the trim switches' share of the code-8 peaking time (outside CI)
 make crossings   # doc/crossings.md, every bench at the corner crossings (outside CI)
 ```
 
-`make test` first checks that every poly bar in `cells/` is at least 0.5 um long, runs the known-answer decks of the benches' figure code (tests/cases), checks that the dc bench's device lists (typed out by `tools/headroom_devices.py`) match the cells, runs the known-answer cases of the noise-share script and of the power split's netlist reading, and runs the known-answer tests of the Python model (`tests/run_model_tests.py`: shape factors of ideal shapers, Campbell's theorem under Poisson arrivals, the ENC's scaling with each coefficient, the noise fit and unreadable simulator output). `.ci/run` installs the Debian packages it needs and calls `make test`.
+`make test` first checks that every poly bar in `cells/` is at least 0.5 um long, runs the known-answer decks of the benches' figure code (tests/cases), checks that the dc bench's device lists (typed out by `tools/headroom_devices.py`) match the cells, runs the known-answer cases of the noise-share script, of the power split's netlist reading and of the trim search (its bisection on stand-in peaking times and its failures, with a stand-in ngspice), and runs the known-answer tests of the Python model (`tests/run_model_tests.py`: shape factors of ideal shapers, Campbell's theorem under Poisson arrivals, the ENC's scaling with each coefficient, the noise fit and unreadable simulator output). `.ci/run` installs the Debian packages it needs and calls `make test`.
 
 The planted faults are patches applied to a copy by signoff. The table below lists them.
 
@@ -127,10 +128,11 @@ The planted faults are patches applied to a copy by signoff. The table below lis
 | input_bias_model | the same slip | model_own_enc, the model's own ENC |
 | bias_filter | the fold sink's bias-line filter left out (the gain stays) | enc, through noise alone |
 | mpz_gate_net | one Mpz copy's gate on sum instead of vg in the layout script | lvs of nukar_front |
+| cal_hold | the calibration plate's hold device left out, so the disabled plate floats | cal_enable |
 
 ## 4. Cells and ports
 
-The table below lists the cells. nukar_shaper and nukar_channel are hierarchy levels that the testbenches include; nukar_front, nukar_ota1, nukar_ota2 and nukar_bias are the leaf cells that the sign-off lists, and nukar_csa, nukar_feedback and nukar_pz are the schematic of nukar_front.
+The table below lists the cells. nukar_shaper and nukar_channel are hierarchy levels that the testbenches include; nukar_front, nukar_ota1, nukar_ota2, nukar_bias and nukar_cal are the leaf cells that the sign-off lists, and nukar_csa, nukar_feedback and nukar_pz are the schematic of nukar_front.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -139,13 +141,14 @@ The table below lists the cells. nukar_shaper and nukar_channel are hierarchy le
 | nukar_pz | out sum vg | Cpz and Mpz as two separate copies of Cf and Mf |
 | nukar_front | in out fbout sum vref vdd vss vbn vbs vbnc vbp | the three cells above, drawn |
 | nukar_ota1, nukar_ota2 | inp inn out vdd vss vbn | folded-cascode OTA; class-AB telescopic OTA |
-| nukar_shaper | in sum shout trim3 trim2 trim1 trim0 vdd vss vbn | stage 1, level shift, RC pole, stage 2, trim switches |
+| nukar_shaper | in sum shout trim3 trim2 trim1 trim0 vdd vss vbn | stage 1, level shift, RC pole, stage 2, trim segments and switches |
 | nukar_bias | iref vdd vss vbn vbs vbnc vbp vref | constant-gm generator, filtered bias lines (vbp and vbnc filtered to vdd), fold-sink mirror diode, M1's replica giving vref |
-| nukar_channel | in shout iref trim3 trim2 trim1 trim0 vdd vss | the whole channel |
+| nukar_cal | in cal_in cal_en vdd vss | calibration injection: Cinj as a series pair of gate capacitors like C1, PMOS switch from cal_in and hold to vdd |
+| nukar_channel | in shout iref trim3 trim2 trim1 trim0 cal_in cal_en vdd vss | the whole channel |
 
 Two port lists differ from the plan. nukar_csa, nukar_front and nukar_bias have no vbpc, because the CSA load has no PMOS cascode: at ff 70 C only V_SG(M1), about 0.25 V, lies between the output and vdd, and a cascoded load does not saturate there. OTA1 takes `in` itself as its reference with no low-pass, for the reasons given in section 5.
 
-The trim pins are static CMOS levels. The code switches binary-weighted segments of R4 and R5 together, at inn, where OTA2 holds the voltage still. Each switch is a pfet_01v8 made of 0.42 um fingers in proportion to its segment, with a dummy of its own size on the complementary bit, so the switches leave nearly the same share of R4 and of R5 at every code and corner. A step is about 1 % of the stage-2 time constants (about 0.13 ns of peaking time), and the 4 fC gain stays within 1 % over the code. R1 is not trimmed, because the pulse height follows R1 C1 almost in proportion. Code 8 (trim3 high, the rest low) is nominal and is used at every corner.
+The trim pins are static CMOS levels, and the peaking time falls as the code rises. A set bit takes its segment of C2 and of C5 out (binary steps of 6.25 % of their code-8 value) and shorts its segment of R1, so every shaping time constant moves with the code. The C5 segments are switched at inn and R1's at sum, where an OTA holds the voltage still, and the C2 segments have their wells switched to vss. The R1 segments are set bit by bit for a flat 4 fC gain, because the pulse height rises with R1 and falls with C2 and C5. Only one R1 switch is on at code 8 (trim3 high, the rest low), which is nominal and is used at every corner. The trim_search bench finds at each corner the code whose peaking time is nearest 50 ns.
 
 ## 5. Design notes
 
@@ -160,5 +163,7 @@ C1 and C5 are floating pairs of pfet_01v8 gate capacitors in accumulation, with 
 The channel rejects supply ripple with the sensor returned to vdd. M1, the CSA load, the level shift and every PMOS gate filter are referred to vdd (the filters return to vdd through pfet_01v8 devices in accumulation, gate at vdd and well on the line), the CSA cascode's gate is filtered to vdd so the fold node follows the ripple, and OTA1's input pair has its body on tail, so `in`, `sum` and v1 follow vdd together. Stage 2 would pass v1's ripple with its gain of 2 against a quiet reference, so about a quarter of vr2's filter capacitance returns to vdd, and vr2's own gain of 3 cancels most of it.
 
 The channel is specified for its load rather than buffered from it, because a buffer would cost the current that the charge loop needs: a pipeline cell of 1 pF behind a write switch of at most 2 kOhm from 0.7 to 1.55 V. The testbench's cell uses lvt devices (at most 0.70 kOhm at ss 0 C), and the inl, channel and peak benches also read the sample on the cell's capacitor.
+
+The calibration cell injects Cinj times a step on cal_in into `in` while cal_en is high. Cinj is a series pair of pfet_01v8 gate capacitors in accumulation like C1, so the calibration follows k/C1 over process and is absolute. Its plate rests at vdd, which `in` follows, so the disabled cell returns no supply ripple to the input. cal_in rests at vdd, falls over microseconds before a calibration, and its fast edge back to vdd injects the charge with the sensor's sign.
 
 The design failures met while building the channel are in `doc/failures.md`, and the findings of the reviews with the runs that cover them are in `doc/design_review.rst`.
