@@ -361,3 +361,43 @@ The plan's first answer to T1, a PMOS follower driving the load, was reviewed be
      - serious
      - No buffer. The current that the bench reference and the bias gave back (21 uW) is left for the charge loop.
      - power_budget
+
+8. Findings on the modes work
+=============================
+
+The calibration cell and the wide trim were checked against the rows of the specification as they landed. The table below gives each finding and its state. Figures are from ``signoff run signoff/nukar.toml`` with nukar_front extracted, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Only about half of the peaking time rests on the shaper's R and C (P = 24 ns at tt in doc/corners.md), so a trim of every time constant by 18 % moves it by about 4.4 ns, short of the 7 ns at the extreme corners and the 9.6 ns at the crossings.
+     - serious
+     - The C2 and C5 segments span -44 to +50 % of their code-8 value, with R1 following for the gain. Code 0 to 15 spans about 21 ns at tt.
+     - rows trimmed_peaking_time and trim_order; make crossings
+   * - M2
+     - R1's trim switches on sum, sized for their share, put about 170 fF beside Cpz and cut the pulse 6 %.
+     - serious
+     - Repaired by reversing the trim, so that one 4 um switch is on at code 8 (failure note 34).
+     - make switch-share; rows peaking_time and function
+   * - M3
+     - The C5 switches' channels on inn change OTA2's feedback factor with the code, and the gain spreads 6.0 to 6.6 % over the codes.
+     - serious
+     - Not repaired. Dummies that hold inn's capacitance cost the short-side range (failure note 36).
+     - row trim_gain_spread (pending)
+   * - M4
+     - The calibration plate held at vss returns 40 fF of in to ground, +5.8 dB of supply gain at tt.
+     - serious
+     - Repaired by resting the plate and cal_in at vdd (failure note 37). The supply row then read +0.05 dB at ss 70 C with the trim's segments, and vr2's filter was made smaller in the same split, which gives -0.15 dB there.
+     - row supply_rejection
+   * - M5
+     - With the hold device left out, a step on cal_in reaches in only through the off switch, under 0.003 % of a pulse, so no row on the step alone sees it. Power-up leaves the floating plate 1.1 to 1.6 V away from its rest, and enabling then injects many times a 4 fC pulse.
+     - serious
+     - The calibration_enable bench asserts cal_en at rest 100 us after a power-up with cal_en low, and its row holds the move of shout to 0.5 % of a 4 fC pulse.
+     - row cal_enable; fault cal_hold

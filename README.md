@@ -1,6 +1,6 @@
 # Nukar
 
-Nukar is one charge-sensitive readout channel for silicon microstrip sensors, built as transistor-level IP on SKY130 1.8 V devices. A 4 fC minimum-ionizing signal from a 3 pF sensor becomes a 50 ns CR-RC2 pulse of about 19.6 mV/fC, which drives a 1 pF analogue pipeline cell through its write switch. The channel is fed by a 2.5 uA bench current reference and draws about 320 uW at 1.8 V (section 2 gives the run behind these figures).
+Nukar is one charge-sensitive readout channel for silicon microstrip sensors, built as transistor-level IP on SKY130 1.8 V devices. A 4 fC minimum-ionizing signal from a 3 pF sensor becomes a 50 ns CR-RC2 pulse of about 21.0 mV/fC, which drives a 1 pF analogue pipeline cell through its write switch. The channel is fed by a 2.5 uA bench current reference and draws about 320 uW at 1.8 V (section 2 gives the run behind these figures). An internal calibration pulse and a peaking-time trim that spans the process are its two modes.
 
 Its pole-zero network is the point of the design. The PMOS of the network (Mpz) is made of k = 2 separate copies of the feedback PMOS (Mf), with the same gate and with source, body and drain at the same voltages, so the current into the shaper is exactly k times the current that reached the feedback network. The cancellation therefore holds across corners, leakage and Mf's own nonlinearity without trimming.
 
@@ -85,13 +85,15 @@ The table below gives every row of signoff/nukar.toml: the specification's rows 
 | trim_gain_spread | 0.294 % | 0.845 % (ff_70c) | at most 1 % | met |
 <!-- end of results -->
 
-Three of the channel's own rows are not met, and stand in `signoff/pending` with their attempts. The sensor row (5 % for 1 pF, 5.3 to 5.9 %) and the crosstalk row (5 %, 5.4 to 5.8 %) wait for a faster charge loop, which needs about 110 uA in M1 (design failure notes 12 and 24). OTA2's offset (ota2_offset, sigma at most 2.5 mV) reads 5.9 mV: three larger input pairs reached 2.3 to 3.2 mV, but each cost stage 2 its speed or its room at the 20 fC peak (note 32). The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C (725 and 750 e): the level-shift tap at 0.62 of R1 costs about 30 e there (note 14), and OTA1's input pair on its own well, which the supply rejection needs, about 8 e more (note 26).
+Four of the channel's own rows are not met, and stand in `signoff/pending` with their attempts. The sensor row (5 % for 1 pF, 5.3 to 5.9 %) and the crosstalk row (5 %, 5.3 to 5.8 %) wait for a faster charge loop, which needs about 110 uA in M1 (design failure notes 12 and 24). OTA2's offset (ota2_offset, sigma at most 2.5 mV) reads 8.5 mV over this revision's 25 samples: three larger input pairs reached 2.3 to 3.2 mV, but each cost stage 2 its speed or its room at the 20 fC peak (note 32). The trim's gain spread (trim_gain_spread, 1 %) reads 6.0 to 6.6 %, most of it at code 15, because the C5 switches on inn change OTA2's feedback factor with the code (note 36). The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C (730 and 758 e): the level-shift tap at 0.62 of R1 costs about 30 e there (note 14), and OTA1's input pair on its own well, which the supply rejection needs, about 8 e more (note 26).
+
+The two modes are held by rows at every corner. A 100 mV edge on cal_in gives within -1.2 to +0.4 % of the sensor source's 4 fC pulse (cal_ratio, 3 %) and its peaking time within 0.06 ns (cal_peak_shift, 1 ns). A step with cal_en low moves shout by under 0.002 % of that pulse (cal_off), the cell attached and disabled adds 0.42 to 0.44 % to the ENC (enc_cal, 2 %), and enabling at rest after power-up moves shout by at most 0.17 % of a 4 fC pulse (cal_enable). The trim search finds a code within 49.5 to 50.6 ns at the five corners (trimmed_peaking_time, 48.5 to 51.5 ns), and the smallest one-code step is 1.1 ns (trim_order).
 
 The Python model (`model/nukar.py`) computes the ENC from the coefficients of block .noise runs (the charge amplifier at two sensor capacitances, and the shaper loaded by the front's admittance) and the shape factors of the channel's simulated impulse response, and the gain error and baseline shift under Poisson arrivals. Its bench, `model` in signoff/nukar.toml, makes every input at the corner it runs at, on the extracted core, and runs the whole channel's ENC in the same command. The model agrees with the transistors within 0.9 % at every corner (model_enc), and its own ENC is held to 1000 e (model_own_enc), which the input_bias_model fault breaks. At 1 MHz the mean sample at the peaking time lies 5.6 % above a lone pulse's peak at tt (the rate_peak_shift stretch row, 1 %): the channel is DC-coupled and its pulse unipolar, so the mean shift is the rate times the pulse's area, about 54 ns of the peak's height, and reaches 1 % near 0.2 MHz.
 
-Three benches measure the channel in a system. The supply bench puts an .ac ripple on vdd and gives the largest gain to `shout` over 0.1 to 10 MHz: -0.08 to -0.64 dB over the corners with the sensor returned to vdd (the supply_rejection row, 0 dB), and about 39 dB with it returned to ground, so the sensor must return to vdd. The crosstalk bench drives 20 fC into one of two channels whose strips have 2 pF to ground and 1 pF between them: the neighbour's output at the struck peak is 5.6 % of the pulse at tt. The load bench scales the pipeline cell's capacitor from 0.5 to 2 pF behind the same switch: the peaking time moves from 46.2 to 55.2 ns and the gain from 20.1 to 18.1 mV/fC at tt. It has no row, and the datasheet plots it. The figures come from the sign-off run above (the load bench, which no row reads, from `make datasheet`), all on the extracted core.
+Three benches measure the channel in a system. The supply bench puts an .ac ripple on vdd and gives the largest gain to `shout` over 0.1 to 10 MHz: -0.15 to -0.94 dB over the corners with the sensor returned to vdd (the supply_rejection row, 0 dB), and about 39 dB with it returned to ground, so the sensor must return to vdd. The crosstalk bench drives 20 fC into one of two channels whose strips have 2 pF to ground and 1 pF between them: the neighbour's output at the struck peak is 5.6 % of the pulse at tt. The load bench scales the pipeline cell's capacitor from 0.5 to 2 pF behind the same switch: the peaking time moves from 46.2 to 55.2 ns and the gain from 20.1 to 18.1 mV/fC at tt. It has no row, and the datasheet plots it. The figures come from the sign-off run above (the load bench, which no row reads, from `make datasheet`), all on the extracted core.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, these results with their parameters, the model's terms at each corner, the curves (pulses, ENC against sensor capacitance, the corners, the load, the supply rejection, rate behaviour), the power per branch, the trim table and the terms that the kit's models leave out. `make datasheet` makes its plots and tables after a sign-off run.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, these results with their parameters, the model's terms at each corner, the curves (pulses, the calibration pulse, ENC against sensor capacitance, the corners, the load, the supply rejection, rate behaviour), the power per branch, the modes with their pins, sequence and trim tables, and the terms that the kit's models leave out. `make datasheet` makes its plots and tables after a sign-off run.
 
 The peaking time at trim code 8 is split at the extreme corners in `doc/corners.md` (`make corners`), and every bench at the four corner crossings is in `doc/crossings.md` (`make crossings`). Both were run outside CI on the design as committed. Code 8 meets the 43.0 to 57.0 ns aim at the four extreme corners (43.0 to 56.9 ns). At the crossings the peaking time, OTA1's room at the peak (34.7 mV with ff transistors at 1.7 V and 70 C) and the supply rejection (+0.14 dB with ss transistors and low passives) are missed, and the power_budget row, which holds at tt alone, reads 380 uW with ff transistors at 1.7 V and 70 C. The crossing misses stand in `signoff/pending`.
 

@@ -4,7 +4,7 @@ This file is written by `make corners` (tools/corners.py) from `signoff sim` run
 
 ## 1. Split at tt
 
-Lengthening every poly bar of the shaper by 10 % raises a 100 um bar by 9.90 % and the peaking time from 49.70 ns to 52.10 ns. The share set by resistors and gate capacitors is therefore P = 24.23 ns and the share resting on transistors is A = 25.47 ns.
+Lengthening every poly bar of the shaper by 10 % raises a 100 um bar by 9.90 % and the peaking time from 49.80 ns to 52.20 ns. The share set by resistors and gate capacitors is therefore P = 24.23 ns and the share resting on transistors is A = 25.57 ns.
 
 ## 2. Extreme corners
 
@@ -12,10 +12,10 @@ The table below gives the peaking time at each extreme corner, with the passives
 
 | Corner | All | Passives alone | Transistors alone | rho | alpha | (alpha - rho) A |
 |---|---|---|---|---|---|---|
-| ss_0c_1v70 | 56.90 ns | 57.60 ns | 49.00 ns | +8.7 % | +20.0 % | +2.86 ns |
-| ss_70c_1v70 | 56.10 ns | 57.60 ns | 48.50 ns | +12.8 % | +13.0 % | +0.06 ns |
-| ff_0c_1v90 | 43.00 ns | 41.80 ns | 51.40 ns | -12.9 % | -14.0 % | -0.28 ns |
-| ff_70c_1v90 | 43.10 ns | 41.80 ns | 51.30 ns | -9.7 % | -16.7 % | -1.79 ns |
+| ss_0c_1v70 | 56.80 ns | 57.90 ns | 48.90 ns | +8.7 % | +19.1 % | +2.65 ns |
+| ss_70c_1v70 | 56.20 ns | 57.90 ns | 48.60 ns | +12.8 % | +12.9 % | +0.04 ns |
+| ff_0c_1v90 | 43.20 ns | 41.80 ns | 51.60 ns | -12.9 % | -13.6 % | -0.17 ns |
+| ff_70c_1v90 | 43.30 ns | 41.80 ns | 51.60 ns | -9.7 % | -16.2 % | -1.68 ns |
 
 Passives alone means tt transistors at 1.8 V and 27 C with the corner's resistor and capacitor files. Transistors alone means the corner's transistors, supply and temperature with typical passives, so the resistors' temperature term is in that column, not the other.
 
@@ -25,9 +25,9 @@ Code 8 aims at 43.0 to 57.0 ns at every extreme corner. The table below splits e
 
 | Corner | All | Margin to the aim | Resistor | Capacitor corner | Transistors | Combined rest |
 |---|---|---|---|---|---|---|
-| ss_0c_1v70 | 56.90 ns | +0.10 ns | +4.34 ns | +1.02 ns | +1.53 ns | +0.31 ns |
-| ss_70c_1v70 | 56.10 ns | +0.90 ns | +6.34 ns | +1.02 ns | -0.73 ns | -0.24 ns |
-| ff_0c_1v90 | 43.00 ns | +0.00 ns | -6.42 ns | -0.57 ns | +0.63 ns | -0.34 ns |
-| ff_70c_1v90 | 43.10 ns | +0.10 ns | -4.81 ns | -0.57 ns | -1.36 ns | +0.14 ns |
+| ss_0c_1v70 | 56.80 ns | +0.20 ns | +4.35 ns | +1.21 ns | +1.34 ns | +0.11 ns |
+| ss_70c_1v70 | 56.20 ns | +0.80 ns | +6.36 ns | +1.21 ns | -0.73 ns | -0.44 ns |
+| ff_0c_1v90 | 43.20 ns | +0.20 ns | -6.43 ns | -0.65 ns | +0.72 ns | -0.24 ns |
+| ff_70c_1v90 | 43.30 ns | +0.30 ns | -4.82 ns | -0.65 ns | -1.16 ns | +0.14 ns |
 
 Every extreme corner meets the aim.

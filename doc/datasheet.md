@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-Nukar is a charge-sensitive readout channel for silicon microstrip sensors, built from the SKY130 1.8 V devices. It takes the signal of a 3 pF strip, amplifies it in a folded-cascode charge amplifier and shapes it into a unipolar CR-RC2 pulse of 50 ns peaking time and about 19.6 mV/fC. The output drives one cell of an analogue pipeline, a write switch into 1 pF, which is part of the pulse's shaping and is specified in section 4. Every block is transistor-level SPICE. The charge amplifier core (nukar_front) is drawn, and its figures come from its extracted netlist.
+Nukar is a charge-sensitive readout channel for silicon microstrip sensors, built from the SKY130 1.8 V devices. It takes the signal of a 3 pF strip, amplifies it in a folded-cascode charge amplifier and shapes it into a unipolar CR-RC2 pulse of 50 ns peaking time and about 21.0 mV/fC. An internal calibration pulse and a trim of every shaping time constant are its modes (section 10). The output drives one cell of an analogue pipeline, a write switch into 1 pF, which is part of the pulse's shaping and is specified in section 4. Every block is transistor-level SPICE. The charge amplifier core (nukar_front) is drawn, and its figures come from its extracted netlist.
 
 The pole-zero network is built from k = 2 separate copies of the feedback device Mf and of the feedback capacitor Cf, with the same gate voltage and with source, body and drain at the same voltages as Mf. The current that reaches the shaper is then exactly k times the current through the feedback network, so the cancellation follows Mf over corners, leakage and Mf's own nonlinearity with no adjustment. The leakage current passes the network at DC and moves the output baseline (about 110 mV at 100 nA).
 
@@ -60,7 +60,7 @@ Every figure of this datasheet was simulated under the conditions below, unless 
 | Reference | 2.5 uA at `iref` |
 | Trim code | 8 (trim3 high), set once at the typical corner |
 
-The sensor's bias return must be vdd, the rail of M1's source. M1 holds `in` one V_SG below vdd, so a sensor returned to ground turns every ripple on vdd into input charge (C_det times the ripple). The figure below gives the gain from vdd to `shout` with both returns (`signoff sim signoff/nukar.toml supply --corner tt` in `make datasheet`, extracted core). With the sensor returned to vdd the largest gain over 0.1 to 10 MHz is -0.4 dB at tt and -0.08 to -0.64 dB over the corners. The margin is smallest at ss 70 C, near 2 MHz. With the sensor returned to ground it is 39 dB.
+The sensor's bias return must be vdd, the rail of M1's source. M1 holds `in` one V_SG below vdd, so a sensor returned to ground turns every ripple on vdd into input charge (C_det times the ripple). The figure below gives the gain from vdd to `shout` with both returns (`signoff sim signoff/nukar.toml supply --corner tt` in `make datasheet`, extracted core). With the sensor returned to vdd the largest gain over 0.1 to 10 MHz is -0.58 dB at tt and -0.15 to -0.94 dB over the corners. The margin is smallest at ss 70 C, near 2 MHz. With the sensor returned to ground it is 39 dB.
 
 ![Supply rejection](datasheet_supply.png)
 

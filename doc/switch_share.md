@@ -8,10 +8,10 @@ The table below gives both peaking times and the share at each corner.
 
 | Corner | Project | Switches shunted | Share | Aim |
 |---|---|---|---|---|
-| tt | 49.801 ns | 49.780 ns | +0.021 ns | met |
-| ss_0c_1v70 | 56.812 ns | 56.779 ns | +0.033 ns | met |
-| ss_70c_1v70 | 56.195 ns | 56.116 ns | +0.079 ns | met |
-| ff_0c_1v90 | 43.123 ns | 43.108 ns | +0.015 ns | met |
-| ff_70c_1v90 | 43.281 ns | 43.214 ns | +0.067 ns | met |
+| tt | 49.803 ns | 49.783 ns | +0.020 ns | met |
+| ss_0c_1v70 | 56.816 ns | 56.782 ns | +0.034 ns | met |
+| ss_70c_1v70 | 56.198 ns | 56.119 ns | +0.079 ns | met |
+| ff_0c_1v90 | 43.175 ns | 43.110 ns | +0.065 ns | met |
+| ff_70c_1v90 | 43.284 ns | 43.217 ns | +0.067 ns | met |
 
 Every corner meets the aim.
