@@ -179,7 +179,7 @@ The landed channel was reviewed once every row of the specification held at the 
    * - S1
      - 10 mV at 1 MHz on vdd gives about 250 mV at shout with the sensor returned to ground, 78 mV with it returned to vdd.
      - serious
-     - Repaired. The filters of vbp, vbnc and the level shift's gate return to vdd through pfet_01v8 devices in accumulation, OTA1's input pair has its body on tail, and stage 2's reference filter is split between vss and vdd (failure notes 25 to 27). The largest gain is -0.08 to -0.64 dB over the corners with the sensor returned to vdd, and about 39 dB with it returned to ground. The margin is thin at ss 70 C, and the ss 0 C crossing with low passives reads +0.14 dB (pending crossing row).
+     - Repaired. The filters of vbp, vbnc and the level shift's gate return to vdd through pfet_01v8 devices in accumulation, OTA1's input pair has its body on tail, and stage 2's reference filter is split between vss and vdd (failure notes 25 to 27). The largest gain is -0.15 to -0.94 dB over the corners with the sensor returned to vdd, after the calibration cell and a smaller vr2 filter (M4), and about 39 dB with it returned to ground. The margin is least at ss 70 C, and the crossings read -0.29 to -1.13 dB.
      - supply bench, row supply_rejection
    * - S2
      - 20 fC into a strip with a third of its capacitance to its neighbour gives 7.5 % of the pulse in the neighbour.

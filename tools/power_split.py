@@ -48,14 +48,16 @@ BRANCHES = [
     ("shaper", "stage-2 replica",    "nukar_shaper_feedback", "xmlr"),
     ("shaper", "stage-2 divider",    "nukar_shaper_output",   "xrt xcrv"),
     ("shaper", "R1 trim switch wells", "nukar_shaper_feedback", "xt1s*"),
-    ("shaper", "C5 trim switch wells", "nukar_shaper_output",   "xt5s* xd5s*"),
+    ("shaper", "C5 trim switch wells", "nukar_shaper_output",   "xt5s*"),
     ("shaper", "OTA2 output",        "nukar_ota2",            "xm6 xm7"),
     ("shaper", "OTA2 servo",         "nukar_ota2",            "xm8 xm9"),
     ("shaper", "OTA2 bias",          "nukar_ota2",            "xm11 xm12 xm14 xrpc xm15"),
     ("shaper", "trim inverters",     "nukar_trim_inverter",   "xp"),
     ("cal",    "cal_en inverter",    "nukar_cal",             "xp"),
+    ("cal",    "switch and hold",    "nukar_cal",             "xsw xhold"),
     ("bench",  "bench reference",    TOP,                     "iref rrefout"),
     ("bench",  "sensor return",      TOP,                     "creturn"),
+    ("bench",  "cal_in level",       TOP,                     "vcalin"),
     ("bench",  "pipeline switch",    TOP,                     "xswn xswp"),
 ]
 
@@ -257,7 +259,10 @@ def reading(device):
         return f"@{name}[i]", 1.0 if terminals == ["n1"] else -1.0, "signed"
     if kind == "i" and len(terminals) == 1:
         return f"@{name}[current]", 1.0 if terminals == ["n1"] else -1.0, "signed"
-    if kind in ("r", "i"):
+    if kind == "v" and len(terminals) == 1 and not parent:
+        # ngspice's branch current flows from n+ through the source to n-
+        return f"i({instance})", 1.0 if terminals == ["n1"] else -1.0, "signed"
+    if kind in ("r", "i", "v"):
         return None
     raise SplitError(f"{path}: no current reading for a {kind} element on {SUPPLY}")
 
