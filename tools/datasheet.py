@@ -269,25 +269,28 @@ def tail(text, count=20):
     return "\n".join(text.strip().splitlines()[-count:])
 
 
+# one transient of shout, written out, with the pulse's height and peak time
+PULSE_CONTROL = [
+    ".control",
+    "set num_threads=1",
+    f"set t_signal = {SIGNAL_S:g}",
+    "save v(shout)",
+    "tran 0.1n 1.6u 0 0.2n",
+    "wrdata pulse.txt v(shout)",
+    ".endc",
+    ".include benches/measure/pulse.ctl",
+    ".control",
+    "print pulse_mv tpeak_ns",
+    ".endc",
+]
+
+
 def pulse_runs(model_run, spice_dir):
     pulses = {}
-    control = [
-        ".control",
-        "set num_threads=1",
-        f"set t_signal = {SIGNAL_S:g}",
-        "save v(shout)",
-        "tran 0.1n 1.6u 0 0.2n",
-        "wrdata pulse.txt v(shout)",
-        ".endc",
-        ".include benches/measure/pulse.ctl",
-        ".control",
-        "print pulse_mv tpeak_ns",
-        ".endc",
-    ]
     for charge, leakage in PULSES:
         name = f"pulse_{charge}fc_{leakage}na"
         params = {"qsig": f"{charge}f", "ileak": f"{leakage}n"}
-        text = deck_text(f"output pulse for {charge} fC at {leakage} nA leakage", model_run, params, control)
+        text = deck_text(f"output pulse for {charge} fC at {leakage} nA leakage", model_run, params, PULSE_CONTROL)
         folder, values = run_deck(name, text, spice_dir, ["pulse_mv", "tpeak_ns"])
         time_s, shout_v = read_wrdata(folder / "pulse.txt")
         pulses[(charge, leakage)] = {"time_ns": (time_s - SIGNAL_S) * 1e9, "shout_v": shout_v, **values}
@@ -296,23 +299,10 @@ def pulse_runs(model_run, spice_dir):
 
 def calibration_runs(model_run, spice_dir):
     """The sensor's 4 fC pulse and the calibration pulse of 100 mV on cal_in, both with cal_en high."""
-    control = [
-        ".control",
-        "set num_threads=1",
-        f"set t_signal = {SIGNAL_S:g}",
-        "save v(shout)",
-        "tran 0.1n 1.6u 0 0.2n",
-        "wrdata pulse.txt v(shout)",
-        ".endc",
-        ".include benches/measure/pulse.ctl",
-        ".control",
-        "print pulse_mv tpeak_ns",
-        ".endc",
-    ]
     runs = {}
     for name, params in (("sensor", {"cal_on": 1, "cal_step": 0, "qsig": "4f"}),
                          ("calibration", {"cal_on": 1, "cal_step": 0.1, "qsig": 0, "tcal": f"{SIGNAL_S:g}"})):
-        text = deck_text(f"{name} pulse with cal_en high", model_run, params, control)
+        text = deck_text(f"{name} pulse with cal_en high", model_run, params, PULSE_CONTROL)
         folder, values = run_deck(f"calibration_{name}", text, spice_dir, ["pulse_mv", "tpeak_ns"])
         time_s, shout_v = read_wrdata(folder / "pulse.txt")
         runs[name] = {"time_ns": (time_s - SIGNAL_S) * 1e9, "shout_v": shout_v, **values}
