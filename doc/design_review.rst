@@ -401,3 +401,8 @@ The calibration cell and the wide trim were checked against the rows of the spec
      - serious
      - The calibration_enable bench asserts cal_en at rest 100 us after a power-up with cal_en low, and its row holds the move of shout to 0.5 % of a 4 fC pulse.
      - row cal_enable; fault cal_hold
+   * - M6
+     - A lighter pipeline cell reads 42.4 ns at ff 0 C, code 8. Cinj's unmodelled well junction puts cal_ratio about 11 % low.
+     - serious
+     - Not repaired. Datasheet sections 4, 10.1 and 11 state both.
+     - hand runs outside CI

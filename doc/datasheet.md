@@ -56,15 +56,15 @@ Every figure of this datasheet was simulated under the conditions below, unless 
 | Sensor capacitance | 3 pF |
 | Sensor leakage | 0 to 100 nA |
 | Signal | 0.5 to 20 fC, 5 ns current pulse with 0.5 ns edges |
-| Load | pipeline cell, a closed write switch of at most 2 kOhm from 0.7 to 1.55 V into a 1 pF MIM capacitor |
+| Load | pipeline cell, a closed write switch of at most 2 kOhm from 0.7 to 1.55 V into a 1 pF MIM capacitor. The code-8 figures are for the testbench's cell, an lvt NMOS of 10/0.15 um (nf = 2) and an lvt PMOS of 20/0.35 um (nf = 4) into 1 pF MIM |
 | Reference | 2.5 uA at `iref` |
-| Trim code | 8 (trim3 high), set once at the typical corner |
+| Trim code | 8 (trim3 high) with that cell; with another cell, the code found at the typical corner with it |
 
 The sensor's bias return must be vdd, the rail of M1's source. M1 holds `in` one V_SG below vdd, so a sensor returned to ground turns every ripple on vdd into input charge (C_det times the ripple). The figure below gives the gain from vdd to `shout` with both returns (`signoff sim signoff/nukar.toml supply --corner tt` in `make datasheet`, extracted core). With the sensor returned to vdd the largest gain over 0.1 to 10 MHz is -0.58 dB at tt and -0.15 to -0.94 dB over the corners. The margin is smallest at ss 70 C, near 2 MHz. With the sensor returned to ground it is 39 dB.
 
 ![Supply rejection](datasheet_supply.png)
 
-The load is part of the pulse, because stage 2's output pole rests on it. The channel is specified for a pipeline cell of 1 pF behind a write switch of at most 2 kOhm from 0.7 to 1.55 V, which the testbench's cell (lvt devices, at most 0.70 kOhm at ss 0 C, 1.7 V) meets. Section 7.1 gives the pulse against the cell's capacitance.
+The load is part of the pulse, because stage 2's output pole rests on it. The channel is specified for a pipeline cell of 1 pF behind a write switch of at most 2 kOhm from 0.7 to 1.55 V, which the testbench's cell (lvt devices, at most 0.70 kOhm at ss 0 C, 1.7 V) meets. The code-8 figures of this datasheet are for that cell, whose transmission gate adds its own capacitance on shout. A lighter cell within the same specification gives a faster pulse. At ff, 0 C, 1.9 V and code 8, an ideal 2 kOhm switch into the same 1 pF gives 42.4 ns, below the 42.5 ns limit of the peaking-time row, and 1 pF straight on shout gives 42.5 ns, on the limit, against 43.2 ns with the testbench's cell. Such a cell takes its own code, found at the typical corner with it. Both lighter cells take code 7 at tt (50.2 and 50.3 ns, against 49.0 and 49.2 ns at code 8), which keeps the five corners within 43.6 to 57.2 ns. These figures come from hand runs of the peak bench at 0 nA with the extracted core, on a copy of the project with the cell replaced, outside CI. Section 7.1 gives the pulse against the cell's capacitance.
 
 ## 5. Electrical characteristics
 
@@ -183,7 +183,7 @@ The figure below shows the output for 4 and 20 fC at 0 and 100 nA leakage, from 
 
 ![Output pulses](datasheet_pulses.png)
 
-The figure below gives the peaking time and the 4 fC gain at the five corners, from the peak and channel benches of `signoff sim` in `make datasheet`, with the extracted core. The peaking time spans 43.2 to 56.8 ns, inside the 42.5 to 57.5 ns band by at least 0.7 ns at each end, because the res_high_po corner with its temperature coefficient moves every shaping resistor by about 16 % each way. doc/corners.md splits each extreme corner's move into the resistor, the capacitor corner and the transistors.
+The figure below gives the peaking time and the 4 fC gain at the five corners, from the peak and channel benches of `signoff sim` in `make datasheet`, with the extracted core. With the testbench's pipeline cell the peaking time spans 43.2 to 56.8 ns, inside the 42.5 to 57.5 ns band by at least 0.7 ns at each end, because the res_high_po corner with its temperature coefficient moves every shaping resistor by about 16 % each way. A lighter cell within the load specification can put ff 0 C 1.9 V below 42.5 ns at code 8 and fail the peaking-time row there, so such a cell takes its own code at the typical corner (section 4). doc/corners.md splits each extreme corner's move into the resistor, the capacitor corner and the transistors.
 
 ### 7.1 Load
 
@@ -251,7 +251,7 @@ The channel draws its power from vdd alone, bench reference included. The table 
 
 ### 10.1 Calibration injection
 
-A channel with cal_en high takes Cinj times a step on cal_in into `in`. Cinj is about 40 fF, so a 100 mV step injects 4 fC. It is a series pair of pfet_01v8 gate capacitors in accumulation, the same structure as C1, and the gain rests on k and C1, so the calibration holds over process and is absolute. A MIM Cinj would read up to 13 % off at the capacitor corners. With cal_en low the plate is held at vdd, which `in` follows, so a disabled channel returns no supply ripple to its input and sees almost nothing of a step on the shared cal_in line.
+A channel with cal_en high takes Cinj times a step on cal_in into `in`. Cinj is about 40 fF, so a 100 mV step injects 4 fC. It is a series pair of pfet_01v8 gate capacitors in accumulation, the same structure as C1, so that the injected charge follows the gain's k/C1 over process, where a MIM Cinj would read up to 13 % off at the capacitor corners. The cal_ratio figures of section 5 come from the schematic of nukar_cal, which leaves out the junction of Cinj's floating well to the substrate (section 11). With that junction estimated as 20 fF on the pair's common node, the calibration pulse reads 10.6 to 12.1 % below the sensor's over the five corners (11.2 % at tt), which fails the 3 % cal_ratio row. These figures come from hand runs of the calibration bench with the extracted core, on a copy of the project with the capacitor added to the cell, outside CI. The calibration is therefore relative until the cell is drawn and its extraction simulated. With cal_en low the plate is held at vdd, which `in` follows, so a disabled channel returns no supply ripple to its input and sees almost nothing of a step on the shared cal_in line.
 
 cal_in rests at vdd. The sequence below must be kept, because enabling a channel while cal_in sits off its rest, or returning cal_in fast while a channel is enabled, injects a charge of Cinj times the offset.
 1. Set cal_en on the channels to be calibrated while cal_in rests at vdd.
@@ -295,6 +295,8 @@ The gain spreads about 6 % over the codes, most of it at code 15, against the pr
 ## 11. Unmodelled terms
 
 The kit's models do not vary the thin gate oxide over the corners (its thickness is fixed, and only the overlap capacitances scale), while its corner files give a spread of about 3.6 %. The shaper's time constants use gate capacitors (C1, C2 and C5), so on silicon the peaking time can move by about as much again beyond the corner figures of section 5, about 2 ns at the slow end. The trim spans about 20 ns around code 8, so a chip at a corner's edge takes the code that a test finds.
+
+The floating wells of the gate-capacitor pairs (Cinj, C1 and C5) have a junction to the substrate that the kit's MOS model leaves out, and the junction lowers Cinj's injected charge and the effective C1 and C5.
 
 Extraction is capacitance only, so the wiring resistance of the drawn core is left out. The mismatch run has 25 fixed-seed samples, which shows the spread of the pole-zero copy and the copy offset but not their far tails.
 
