@@ -93,7 +93,7 @@ The table below gives every row of signoff/nukar.toml: the specification's rows 
 
 Four of the channel's own rows are not met, and stand in `signoff/pending` with their attempts. The sensor row (5 % for 1 pF, 5.3 to 5.9 %) and the crosstalk row (5 %, 5.3 to 5.8 %) wait for a faster charge loop, which needs about 110 uA in M1 (design failure notes 12 and 24). OTA2's offset (ota2_offset, sigma at most 2.5 mV) reads 8.5 mV over this revision's 25 samples: three larger input pairs reached 2.3 to 3.2 mV, but each cost stage 2 its speed or its room at the 20 fC peak (note 32). The trim's gain spread (trim_gain_spread, 1 %) reads 6.0 to 6.6 %, most of it at code 15, because the C5 switches on inn change OTA2's feedback factor with the code (note 36). The ENC stretch row (700 e) is missed at ss 70 C and ff 70 C (730 and 758 e): the level-shift tap at 0.62 of R1 costs about 30 e there (note 14), and OTA1's input pair on its own well, which the supply rejection needs, about 8 e more (note 26).
 
-The two modes are held by rows at every corner. A 100 mV edge on cal_in gives within -1.2 to +0.4 % of the sensor source's 4 fC pulse (cal_ratio, 3 %) and its peaking time within 0.06 ns (cal_peak_shift, 1 ns). These calibration figures come from the schematic of nukar_cal, which leaves out the junction of Cinj's floating well to the substrate. With that junction estimated as 20 fF, the calibration pulse reads 10.6 to 12.1 % below the sensor's and fails the 3 % row (hand runs of the calibration bench, datasheet section 10.1), so the calibration is relative until the cell is drawn and its extraction simulated. A step with cal_en low moves shout by under 0.002 % of that pulse (cal_off), the cell attached and disabled adds 0.42 to 0.44 % to the ENC (enc_cal, 2 %), and enabling at rest after power-up moves shout by at most 0.17 % of a 4 fC pulse (cal_enable). The trim search finds a code within 49.5 to 50.6 ns at the five corners (trimmed_peaking_time, 48.5 to 51.5 ns), and the smallest one-code step is 1.1 ns (trim_order).
+The two modes are held by rows at every corner. A 100 mV edge on cal_in gives within -1.2 to +0.4 % of the sensor source's 4 fC pulse (cal_ratio, 3 %) and its peaking time within 0.06 ns (cal_peak_shift, 1 ns). These calibration figures come from the schematic of nukar_cal, which leaves out the junction of Cinj's floating well to the substrate. With that junction estimated as 20 fF, the calibration pulse reads 10.6 to 12.1 % below the sensor's and fails the 3 % row (hand runs of the calibration bench outside CI, extracted core with the other cells as schematics, datasheet section 10.1), so the calibration is relative until the cell is drawn and its extraction simulated. A step with cal_en low moves shout by under 0.002 % of that pulse (cal_off), the cell attached and disabled adds 0.42 to 0.44 % to the ENC (enc_cal, 2 %), and enabling at rest after power-up moves shout by at most 0.17 % of a 4 fC pulse (cal_enable). The trim search finds a code within 49.5 to 50.6 ns at the five corners (trimmed_peaking_time, 48.5 to 51.5 ns), and the smallest one-code step is 1.1 ns (trim_order).
 
 The Python model (`model/nukar.py`) computes the ENC from the coefficients of block .noise runs (the charge amplifier at two sensor capacitances, and the shaper loaded by the front's admittance) and the shape factors of the channel's simulated impulse response, and the gain error and baseline shift under Poisson arrivals. Its bench, `model` in signoff/nukar.toml, makes every input at the corner it runs at, on the extracted core, and runs the whole channel's ENC in the same command. The model agrees with the transistors within 0.9 % at every corner (model_enc), and its own ENC is held to 1000 e (model_own_enc), which the input_bias_model fault breaks. At 1 MHz the mean sample at the peaking time lies 5.6 % above a lone pulse's peak at tt (the rate_peak_shift stretch row, 1 %): the channel is DC-coupled and its pulse unipolar, so the mean shift is the rate times the pulse's area, about 54 ns of the peak's height, and reaches 1 % near 0.2 MHz.
 
@@ -101,7 +101,7 @@ Three benches measure the channel in a system. The supply bench puts an .ac ripp
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, these results with their parameters, the model's terms at each corner, the curves (pulses, the calibration pulse, ENC against sensor capacitance, the corners, the load, the supply rejection, rate behaviour), the power per branch, the modes with their pins, sequence and trim tables, and the terms that the kit's models leave out. `make datasheet` makes its plots and tables after a sign-off run.
 
-The peaking time at trim code 8 is split at the extreme corners in `doc/corners.md` (`make corners`), and every bench at the four corner crossings is in `doc/crossings.md` (`make crossings`). Both were run outside CI on the design as committed. With the testbench's pipeline cell, code 8 meets the 43.0 to 57.0 ns aim at the four extreme corners (43.2 to 56.8 ns). A lighter cell within the load specification (for example 1 pF straight on shout, or a 2 kOhm switch with less capacitance) gives a faster pulse and can put ff 0 C 1.9 V below 42.5 ns at code 8, where it fails the peaking-time row, so such a cell takes its own code at the typical corner. An ideal 2 kOhm switch into 1 pF gives 42.4 ns there (hand runs of the peak bench with the cell replaced, datasheet section 4). At the crossings the code-8 peaking time (41.0 and 60.0 ns) and the room of OTA1 and OTA2 at the 20 fC peak (27.2 and 44.5 mV with ff transistors at 1.7 V and 70 C) are missed, and the power_budget row, which holds at tt alone, reads 380 uW with ff transistors at 1.7 V and 70 C. The trim search finds a code within 49.5 to 50.6 ns at every crossing, code 0 with ss transistors and low passives. The crossing misses stand in `signoff/pending`. The trim switches' share of the code-8 peaking time is in `doc/switch_share.md` (`make switch-share`), 0.02 to 0.08 ns over the corners.
+The peaking time at trim code 8 is split at the extreme corners in `doc/corners.md` (`make corners`), and every bench at the four corner crossings is in `doc/crossings.md` (`make crossings`). Both were run outside CI on the design as committed. With the testbench's pipeline cell, code 8 meets the 43.0 to 57.0 ns aim at the four extreme corners (43.2 to 56.8 ns). A lighter cell within the load specification (for example 1 pF straight on shout, or a 2 kOhm switch with less capacitance) gives a faster pulse and can put ff 0 C 1.9 V below 42.5 ns at code 8, where it fails the peaking-time row, so such a cell takes its own code at the typical corner. An ideal 2 kOhm switch into 1 pF gives 42.4 ns there (hand runs of the peak bench outside CI with the cell replaced, extracted core, datasheet section 4). At the crossings the code-8 peaking time (41.0 and 60.0 ns) and the room of OTA1 and OTA2 at the 20 fC peak (27.2 and 44.5 mV with ff transistors at 1.7 V and 70 C) are missed, and the power_budget row, which holds at tt alone, reads 380 uW with ff transistors at 1.7 V and 70 C. The trim search finds a code within 49.5 to 50.6 ns at every crossing, code 0 with ss transistors and low passives. The crossing misses stand in `signoff/pending`. The trim switches' share of the code-8 peaking time is in `doc/switch_share.md` (`make switch-share`), 0.02 to 0.08 ns over the corners.
 
 The layout of nukar_front is shown below (`make layout-png`, rendered from the GDS that `make layout` builds). `signoff run signoff/nukar_front.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and holds the charge loop's phase margin on the extracted core at every corner (99.5 to 109.6 degrees). The drawn core is 18846 um2.
 
@@ -172,6 +172,6 @@ The channel rejects supply ripple with the sensor returned to vdd. M1, the CSA l
 
 The channel is specified for its load rather than buffered from it, because a buffer would cost the current that the charge loop needs: a pipeline cell of 1 pF behind a write switch of at most 2 kOhm from 0.7 to 1.55 V. The testbench's cell uses lvt devices (at most 0.70 kOhm at ss 0 C), and the inl, channel and peak benches also read the sample on the cell's capacitor.
 
-The calibration cell injects Cinj times a step on cal_in into `in` while cal_en is high. Cinj is a series pair of pfet_01v8 gate capacitors in accumulation like C1, so that the calibration follows k/C1 over process. Its well's junction to the substrate, which the schematic leaves out, puts the pulse about 11 % low (section 2), so the calibration is relative until the cell is drawn and extracted. Its plate rests at vdd, which `in` follows, so the disabled cell returns no supply ripple to the input. cal_in rests at vdd, falls over microseconds before a calibration, and its fast edge back to vdd injects the charge with the sensor's sign.
+The calibration cell injects Cinj times a step on cal_in into `in` while cal_en is high. Cinj is a series pair of pfet_01v8 gate capacitors in accumulation like C1, so that the calibration follows k/C1 over process. Its well's junction to the substrate, which the schematic leaves out, puts the pulse well below the sensor's (section 2), so the calibration is relative until the cell is drawn and extracted. Its plate rests at vdd, which `in` follows, so the disabled cell returns no supply ripple to the input. cal_in rests at vdd, falls over microseconds before a calibration, and its fast edge back to vdd injects the charge with the sensor's sign.
 
 The design failures met while building the channel are in `doc/failures.md`, and the findings of the reviews with the runs that cover them are in `doc/design_review.rst`.
